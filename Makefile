@@ -1,0 +1,61 @@
+# ==============================================================================
+# Makefile  Build, conversion and test targets of Wastherm
+# ==============================================================================
+
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV          := build/venv
+PYTHON        := $(VENV)/bin/python
+IVERILOG      ?= iverilog
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL           := rtl/wastherm_ctrl.sv
+COSIM         := build/rtl/wastherm_ctrl_cosim.vvp
+MODEL         := build/model/wastherm_model_run.vvp
+
+.PHONY: all venv convert pytest signoff test clean
+
+all: venv $(COSIM) $(MODEL)
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Controller for co-simulation, and the model
+# ------------------------------------------------------------------------------
+
+$(COSIM): rtl/wastherm_ctrl_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(MODEL): model/wastherm_model_run.sv model/wastherm_model.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+convert: all
+	signoff sim signoff/wastherm.toml convert --corner tt
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

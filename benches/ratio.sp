@@ -1,0 +1,66 @@
+Wastherm PTAT core: collector-current ratio against the mirror ratio
+
+* ==============================================================================
+* ratio.sp  Compensated and uncompensated collector-current ratio
+* ==============================================================================
+
+* Both cores start from a supply ramp. The solver finds no operating point
+* for two self-biased cores side by side, and steps above 0.1 us stall it
+* where the loop snaps on.
+vdd supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdda 10
+
+* The default gmin of 1 pS across every junction moves the ratio by about
+* 0.005 %, a third of the figure, so it is lowered here.
+.option gmin=1e-15
+
+* ------------------------------------------------------------------------------
+* Compensated core
+* ------------------------------------------------------------------------------
+
+* OTA bias input stand-in on the diverted share
+xmload ibias ibias vdda vdda sg13_lv_pmos w=2u l=4u
+xdut vdda 0 vbe dvbe vbp vcp ibias ptat_core
+
+* ------------------------------------------------------------------------------
+* Copy with theta = 0
+* ------------------------------------------------------------------------------
+
+* ibias on the reference node returns all six Q4 collectors to the mirror
+xplain vdda 0 vbe0 dvbe0 vbp0 vcp0 vbp0 ptat_core
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
+
+.control
+save @q.xdut.xqa1.qnpn13g2[ic] @q.xdut.xqa2.qnpn13g2[ic] @q.xdut.xqa3.qnpn13g2[ic]
++    @q.xdut.xqa4.qnpn13g2[ic] @q.xdut.xqa5.qnpn13g2[ic] @q.xdut.xqa6.qnpn13g2[ic]
++    @q.xdut.xqa7.qnpn13g2[ic] @q.xdut.xqa8.qnpn13g2[ic] @q.xdut.xqb.qnpn13g2[ic]
++    @q.xplain.xqa1.qnpn13g2[ic] @q.xplain.xqa2.qnpn13g2[ic] @q.xplain.xqa3.qnpn13g2[ic]
++    @q.xplain.xqa4.qnpn13g2[ic] @q.xplain.xqa5.qnpn13g2[ic] @q.xplain.xqa6.qnpn13g2[ic]
++    @q.xplain.xqa7.qnpn13g2[ic] @q.xplain.xqa8.qnpn13g2[ic] @q.xplain.xqb.qnpn13g2[ic]
+tran 0.1u 300u uic
+let last = length(time) - 1
+
+* collector sums of Qa
+let ia = @q.xdut.xqa1.qnpn13g2[ic] + @q.xdut.xqa2.qnpn13g2[ic] + @q.xdut.xqa3.qnpn13g2[ic]
++      + @q.xdut.xqa4.qnpn13g2[ic] + @q.xdut.xqa5.qnpn13g2[ic] + @q.xdut.xqa6.qnpn13g2[ic]
++      + @q.xdut.xqa7.qnpn13g2[ic] + @q.xdut.xqa8.qnpn13g2[ic]
+let ia0 = @q.xplain.xqa1.qnpn13g2[ic] + @q.xplain.xqa2.qnpn13g2[ic] + @q.xplain.xqa3.qnpn13g2[ic]
++       + @q.xplain.xqa4.qnpn13g2[ic] + @q.xplain.xqa5.qnpn13g2[ic] + @q.xplain.xqa6.qnpn13g2[ic]
++       + @q.xplain.xqa7.qnpn13g2[ic] + @q.xplain.xqa8.qnpn13g2[ic]
+let ib = @q.xdut.xqb.qnpn13g2[ic]
+let ib0 = @q.xplain.xqb.qnpn13g2[ic]
+
+* ratio errors in percent
+let error_pct = abs(100 * (ia[last] / ib[last] - 1))
+let error_plain_pct = abs(100 * (ia0[last] / ib0[last] - 1))
+let improvement = error_plain_pct / error_pct
+
+echo "error_pct = $&error_pct"
+echo "error_plain_pct = $&error_plain_pct"
+echo "improvement = $&improvement"
+.endc
+
+.end

@@ -1,0 +1,84 @@
+* ==============================================================================
+* ptat_core.sp  Split-collector compensated dVBE PTAT core
+* ==============================================================================
+
+.subckt ptat_core vdda vssa vbe dvbe vbp vcp ibias
+
+* ------------------------------------------------------------------------------
+* Bipolar core
+* ------------------------------------------------------------------------------
+
+* self-heating at these currents is millikelvin and stalls the solver at zero
+* current, so every npn13G2 carries selft=0
+
+* Qa, 8 units: 25 nA each, density 1/8 of Qb
+XQA1 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA2 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA3 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA4 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA5 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA6 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA7 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+XQA8 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
+
+* Qb, 1 unit at the full branch current
+XQB  cb vbe vssa vssa npn13G2 Nx=1 selft=0
+
+* Q4 reference share, 3 units
+XQ4R1 vbp cb vssa vssa npn13G2 Nx=1 selft=0
+XQ4R2 vbp cb vssa vssa npn13G2 Nx=1 selft=0
+XQ4R3 vbp cb vssa vssa npn13G2 Nx=1 selft=0
+
+* Q4 diverted share, 3 units, theta = 1/2
+XQ4D1 ibias cb vssa vssa npn13G2 Nx=1 selft=0
+XQ4D2 ibias cb vssa vssa npn13G2 Nx=1 selft=0
+XQ4D3 ibias cb vssa vssa npn13G2 Nx=1 selft=0
+
+* VT ln 8 / 200 nA
+XR1 dvbe vssa vssa rppd w=0.5u l=130.5u b=3
+
+* dominant pole of the core loop
+XCCB cb vssa cap_cmim w=51.5u l=51.5u
+
+* ------------------------------------------------------------------------------
+* Cascode mirror
+* ------------------------------------------------------------------------------
+
+XMPR nr  vbp vdda vdda sg13_lv_pmos w=1u l=1u
+XMCR vbp vcp nr   vdda sg13_lv_pmos w=1u l=1u
+XMPA na  vbp vdda vdda sg13_lv_pmos w=1u l=1u
+XMCA vbe vcp na   vdda sg13_lv_pmos w=1u l=1u
+XMPB nb  vbp vdda vdda sg13_lv_pmos w=1u l=1u
+XMCB cb  vcp nb   vdda sg13_lv_pmos w=1u l=1u
+
+* ------------------------------------------------------------------------------
+* Cascode gate bias
+* ------------------------------------------------------------------------------
+
+XMDC vcp vcp vdda vdda sg13_lv_pmos w=0.15u l=6u
+XNC1 vcp vdda nc1 vssa sg13_lv_nmos w=0.15u l=40u
+XNC2 nc1 vdda nc2 vssa sg13_lv_nmos w=0.15u l=40u
+XNC3 nc2 vdda nc3 vssa sg13_lv_nmos w=0.15u l=40u
+XNC4 nc3 vdda nc4 vssa sg13_lv_nmos w=0.15u l=40u
+XNC5 nc4 vdda nc5 vssa sg13_lv_nmos w=0.15u l=40u
+XNC6 nc5 vdda nc6 vssa sg13_lv_nmos w=0.15u l=40u
+XNC7 nc6 vdda nc7 vssa sg13_lv_nmos w=0.15u l=40u
+XNC8 nc7 vdda vssa vssa sg13_lv_nmos w=0.15u l=40u
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+XMSS ns  vbp vdda vdda sg13_lv_pmos w=1u l=1u
+XMSC sense vcp ns vdda sg13_lv_pmos w=1u l=1u
+XNS1 sense vdda ns1 vssa sg13_lv_nmos w=0.15u l=40u
+XNS2 ns1 vdda ns2 vssa sg13_lv_nmos w=0.15u l=40u
+XNS3 ns2 vdda ns3 vssa sg13_lv_nmos w=0.15u l=40u
+XNS4 ns3 vdda ns4 vssa sg13_lv_nmos w=0.15u l=40u
+XNS5 ns4 vdda ns5 vssa sg13_lv_nmos w=0.15u l=40u
+XNS6 ns5 vdda ns6 vssa sg13_lv_nmos w=0.15u l=40u
+XNS7 ns6 vdda ns7 vssa sg13_lv_nmos w=0.15u l=40u
+XNS8 ns7 vdda vssa vssa sg13_lv_nmos w=0.15u l=40u
+XMSI cb sense vdda vdda sg13_lv_pmos w=0.15u l=8u
+
+.ends ptat_core

@@ -1,0 +1,235 @@
+# =============================================================================
+# convert.py  Transistor conversion against the model at one corner
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .count import expected_ones, ones, reset_release, transfer_bits
+from .model import run_model
+from .power import mean_power
+from .waveform import MeasurementError, parse_values, read_raw_last, read_wrdata
+
+CYCLES = 128
+PERIOD = 10e-6
+COSIM = Path("build/rtl/wastherm_ctrl_cosim.vvp")
+
+# Power-up, reset and start
+# The core is given 250 us to start before the controller leaves reset, which
+# is more than the power_up limit allows it.
+RESET_RELEASE = 250e-6
+START_AT = 262.5e-6
+CONVERSION_START = 280e-6
+
+_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                     r"Unable to open|is not a valid|Transient op finished", re.M)
+
+
+class Corner:
+    """What signoff tells a command about the corner it runs at."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vddd = float(environment.get("SIGNOFF_VDDD", environment["SIGNOFF_VDD"]))
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.name = environment.get("SIGNOFF_CORNER", "")
+        except KeyError as missing:
+            raise MeasurementError(f"{missing} is not set; run this through signoff") from None
+        except ValueError as error:
+            raise MeasurementError(f"a corner setting is not a number: {error}") from None
+
+
+def simulate(corner, name, body):
+    """Write and run one deck in the run folder, and return its log's text."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
+                    f".param vddd={corner.vddd}\n{body}\n.end\n")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=60 * 60)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or (found := _ERRORS.search(text)):
+        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise MeasurementError(f"ngspice failed on {name} ({reason}); see {log}")
+    return text
+
+
+# -----------------------------------------------------------------------------
+# Model parameters
+# -----------------------------------------------------------------------------
+
+def capacitor_ratios(netlist):
+    """alpha and C_int / C_u from the front end's cap_cmim units.
+
+    The units are grouped by the two nets they join. C_int is the group
+    across inn and out, and the two sampling groups are the others, which
+    reach no port but through switches. Units of one size are assumed, so the ratio of summed
+    areas is the ratio of capacitances.
+    """
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+sc_frontend\b(.*?)^\.ends", text)
+    if not body:
+        raise MeasurementError(f"{netlist} has no subcircuit sc_frontend")
+    ports = body[1].split("\n", 1)[0].lower().split()
+    groups = {}
+    for line in body[1].replace("\n+", " ").split("\n"):
+        words = line.lower().split()
+        if len(words) < 4 or not words[0].startswith("x") or "cap_cmim" not in words:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            area = _number(values["w"]) * _number(values["l"])
+        except (KeyError, ValueError):
+            raise MeasurementError(f"cap_cmim line without a readable w and l: {line.strip()}") from None
+        key = frozenset(words[1:3])
+        groups[key] = groups.get(key, 0.0) + area
+    integrating = groups.pop(frozenset({"inn", "out"}), None)
+    if integrating is None:
+        raise MeasurementError("no cap_cmim joins inn and out in sc_frontend")
+    sampling = sorted(area for nets, area in groups.items() if not nets & set(ports))
+    if len(sampling) != 2:
+        raise MeasurementError(f"expected two sampling capacitor groups in sc_frontend, found {len(sampling)}")
+    unit, alpha_unit = sampling
+    return alpha_unit / unit, integrating / unit
+
+
+def _number(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", word.strip("'{}"))
+    if not match:
+        raise ValueError(word)
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+# Core, sampling front end and OTA in unity feedback
+# The self-biased core defeats ngspice's own operating-point search, so the
+# circuit is first powered up in a transient, and its final node voltages are
+# then given to the operating point of the gain run as nodesets. The front
+# end is held in phase 1, because plates left floating stall the search too.
+BLOCKS = """
+Xcore vdda 0 vbe dvbe vbp vcp ibias ptat_core
+Xfront vdda 0 vbp vbe dvbe inn out vcm vdda 0 vdda 0 0 vdda 0 vdda 0 vdda 0 vdda sc_frontend
+Xota vdda 0 vbp vcp ibias vcm inn out ota
+"""
+
+POWER_UP = BLOCKS + """
+Vdda vdda 0 pwl(0 0 10u {vdd})
+Rfeedback out inn 1
+.control
+set filetype=ascii
+tran 100n 400u 399u
+write power_up.raw
+.endc
+"""
+
+GAIN = BLOCKS + """
+Vdda vdda 0 {vdd}
+Vinject inn out dc 0 ac 1
+.control
+ac dec 1 1 1
+let gain_v = mag(v(out)) / mag(v(inn))
+echo "gain = $&gain_v"
+.endc
+"""
+
+
+def nodesets(voltages):
+    return "\n".join(f".nodeset v({name[2:-1]})={value:.9g}" for name, value in voltages.items()
+                     if name.startswith("v(") and "#" not in name and name != "v(vdda)")
+
+
+# -----------------------------------------------------------------------------
+# Whole circuit
+# -----------------------------------------------------------------------------
+
+def conversion_deck(corner, stop):
+    rise = 5e-9
+    return f"""
+.include "{Path.cwd() / 'cells/wastherm.sp'}"
+.model wastherm_ctrl_cosim d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]
+
+* Supplies, ramped over 10 us
+Vdda vdda_source 0 pwl(0 0 10u {{vdd}})
+Rdda vdda_source vdda 1
+Vddd vddd_source 0 pwl(0 0 10u {{vddd}})
+Rddd vddd_source vddd 1
+
+* Clock, reset and start through pad resistance
+Vclk clk_source 0 pulse(0 {{vddd}} {PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+Rclk clk_source clk 200
+Vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + rise} {{vddd}})
+Rrst rst_source rst_n 1k
+Vstart start_source 0 pwl(0 0 {START_AT} 0 {START_AT + rise} {{vddd}} {START_AT + PERIOD} {{vddd}} {START_AT + PERIOD + rise} 0)
+Rstart start_source start 1k
+
+Xtop vdda 0 vddd clk rst_n start
++ count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done busy wastherm
+Rdone done 0 1meg
+Rbusy busy 0 1meg
+
+.control
+save v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) i(vdda) v(xtop.vbe) v(xtop.dvbe)
+tran 20n {stop} 0 100n
+wrdata convert.dat v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) -i(vdda)
+.endc
+"""
+
+
+def main():
+    try:
+        corner = Corner()
+        if not COSIM.is_file():
+            raise MeasurementError(f"{COSIM} is missing; run make")
+        link = corner.folder / "ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(COSIM.resolve())
+
+        # Parameters from block runs at this corner
+        simulate(corner, "power_up", POWER_UP)
+        voltages = read_raw_last(corner.folder / "power_up.raw")
+        found = {name: voltages.get(f"v({name})", 0.0) for name in ("vbe", "dvbe")}
+        gain = parse_values(simulate(corner, "gain", GAIN + nodesets(voltages)), ["gain"], "the gain run")["gain"]
+        alpha, cint_ratio = capacitor_ratios(corner.netlist)
+        ideal = expected_ones(found["vbe"], found["dvbe"], alpha, CYCLES)
+        print(f"vbe = {found['vbe']:.6g}")
+        print(f"dvbe = {found['dvbe']:.6g}")
+        print(f"ota_gain_db = {20 * math.log10(gain):.4g}")
+        print(f"alpha = {alpha:.6g}")
+        print(f"cint_ratio = {cint_ratio:.6g}")
+        print(f"count_ideal = {ideal:.4f}")
+
+        # Model
+        model_bits, _ = run_model(found["vbe"], found["dvbe"], alpha, cint_ratio, gain, 0.0, CYCLES)
+        model_count = ones(model_bits, CYCLES)
+        print(f"count_model = {model_count}")
+
+        # Transistors
+        stop = CONVERSION_START + (CYCLES + 1.5) * PERIOD
+        simulate(corner, "convert", conversion_deck(corner, stop))
+        time, wave = read_wrdata(corner.folder / "convert.dat", ["clk", "sel", "rst", "vdda", "idda"])
+        release = reset_release(time, wave["rst"], corner.vddd)
+        bits = transfer_bits(time, wave["clk"], wave["sel"], release, CYCLES, corner.vddd)
+        count = ones(bits, CYCLES)
+        power = mean_power(time, wave["vdda"], wave["idda"], release, release + CYCLES * PERIOD)
+        print(f"count_transistors = {count}")
+        print(f"bits_transistors = {''.join(map(str, bits))}")
+        print(f"bits_model = {''.join(map(str, model_bits))}")
+        print(f"count_error = {count - model_count}")
+        print(f"power_uw = {power * 1e6:.5g}")
+    except (MeasurementError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+# =============================================================================
+# theta.py  Split factor of the flat split-collector core
+# =============================================================================
+
+from .waveform import MeasurementError
+
+
+def split_factor(beta_a, beta_b, beta_4, mirror_ratio=1.0, reference_gain=1.0):
+    """theta that makes IC_a / IC_b equal M exactly.
+
+    b (reference_gain) is the mirror's output into CB over its reference
+    current, and each beta is taken at its own device's current density:
+        b (1 - theta) = (M + M/beta_a + 1/beta_b) / (beta_4 (M/beta_a + 1/beta_b))
+    """
+    if min(beta_a, beta_b, beta_4) <= 0 or mirror_ratio <= 0 or reference_gain <= 0:
+        raise MeasurementError("betas, M and b must be positive")
+    loss = mirror_ratio / beta_a + 1 / beta_b
+    return 1 - (mirror_ratio + loss) / (reference_gain * beta_4 * loss)
