@@ -28,14 +28,10 @@ let beta_a = @q.xdut.xqa1.qnpn13g2[ic][last] / @q.xdut.xqa1.qnpn13g2[ib][last]
 let beta_b = @q.xdut.xqb.qnpn13g2[ic][last] / @q.xdut.xqb.qnpn13g2[ib][last]
 let beta_4 = @q.xdut.xq4r1.qnpn13g2[ic][last] / @q.xdut.xq4r1.qnpn13g2[ib][last]
 
-* split that makes IC_a / IC_b = M exactly, with M = b = 1
-let loss = 1 / beta_a + 1 / beta_b
-let theta = 1 - (1 + loss) / (beta_4 * loss)
-
+* theta is computed by wastherm.theta from these gains, after the run
 echo "beta_a = $&beta_a"
 echo "beta_b = $&beta_b"
 echo "beta_4 = $&beta_4"
-echo "theta = $&theta"
 .endc
 
 .end

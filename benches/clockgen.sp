@@ -143,6 +143,7 @@ XL13   strobe vssa cap_cmim w={cside} l={cside}
 .meas tran rs_high find v(rs) at=14u
 .meas tran rs_low  find v(rs) at=16u
 .meas tran reset_ok param='(rs_high > 0.9*vdd) && (rs_low < 0.1*vdd)'
+.meas tran logic_ok param='select_ok && reset_ok && (strobe_before_close_ns > 0) && (strobe_after_open_ns > 0)'
 
 * mean supply current over two cycles
 .meas tran charge integ i(Vdda) from=20u to=40u

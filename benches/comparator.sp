@@ -80,6 +80,7 @@ XCQF   qb_fall vssa cap_cmim w=2u l=2u
 .meas tran q_fall_held  find v(q_fall) at=19.9u
 .meas tran q_high_ok param='(q_rise_held > 0.9*vdd) && (q_fall_first > 0.9*vdd)'
 .meas tran q_low_ok  param='(q_fall_held < 0.1*vdd) && (q_rise_first < 0.1*vdd)'
+.meas tran polarity_ok param='q_high_ok && q_low_ok'
 
 * mean supply current of one unit over the second cycle, so that the power-up
 * state of the SR latches is left out

@@ -80,7 +80,7 @@ let current_ratio = i(vinject) / i(vsense)
 let loop = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac crossover_dvbe when loop_db=0 fall=1
+meas ac crossover_dvbe when loop_db=0 fall=last
 meas ac phase_dvbe find loop_phase at=crossover_dvbe
 let gain_db = db({$voltage_plot}.open_loop[0])
 let margin_dvbe = 180 + phase_dvbe
@@ -109,7 +109,7 @@ let current_ratio = i(vinject) / i(vsense)
 let loop = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac crossover_vbe when loop_db=0 fall=1
+meas ac crossover_vbe when loop_db=0 fall=last
 meas ac phase_vbe find loop_phase at=crossover_vbe
 let margin_vbe = 180 + phase_vbe
 

@@ -40,6 +40,7 @@ save @q.xdut.xqa1.qnpn13g2[ic] @q.xdut.xqa2.qnpn13g2[ic] @q.xdut.xqa3.qnpn13g2[i
 +    @q.xplain.xqa1.qnpn13g2[ic] @q.xplain.xqa2.qnpn13g2[ic] @q.xplain.xqa3.qnpn13g2[ic]
 +    @q.xplain.xqa4.qnpn13g2[ic] @q.xplain.xqa5.qnpn13g2[ic] @q.xplain.xqa6.qnpn13g2[ic]
 +    @q.xplain.xqa7.qnpn13g2[ic] @q.xplain.xqa8.qnpn13g2[ic] @q.xplain.xqb.qnpn13g2[ic]
++    vbe dvbe
 tran 0.1u 300u uic
 let last = length(time) - 1
 
@@ -53,14 +54,22 @@ let ia0 = @q.xplain.xqa1.qnpn13g2[ic] + @q.xplain.xqa2.qnpn13g2[ic] + @q.xplain.
 let ib = @q.xdut.xqb.qnpn13g2[ic]
 let ib0 = @q.xplain.xqb.qnpn13g2[ic]
 
-* ratio errors in percent
-let error_pct = abs(100 * (ia[last] / ib[last] - 1))
-let error_plain_pct = abs(100 * (ia0[last] / ib0[last] - 1))
-let improvement = error_plain_pct / error_pct
+* The error and improvement are computed by wastherm.ratio from these
+* currents, after the run.
+let ic_a = ia[last]
+let ic_b = ib[last]
+let ic_a_theta0 = ia0[last]
+let ic_b_theta0 = ib0[last]
+echo "ic_a = $&ic_a"
+echo "ic_b = $&ic_b"
+echo "ic_a_theta0 = $&ic_a_theta0"
+echo "ic_b_theta0 = $&ic_b_theta0"
 
-echo "error_pct = $&error_pct"
-echo "error_plain_pct = $&error_plain_pct"
-echo "improvement = $&improvement"
+* base-emitter voltages of Qb and of one Qa unit
+let vbe_b_mv = 1000 * v(vbe)[last]
+let vbe_a_mv = 1000 * (v(vbe)[last] - v(dvbe)[last])
+echo "vbe_b_mv = $&vbe_b_mv"
+echo "vbe_a_mv = $&vbe_a_mv"
 .endc
 
 .end

@@ -4,7 +4,7 @@
 
 import pytest
 
-from wastherm.power import mean_power
+from wastherm.power import mean_power, peak_magnitude
 from wastherm.waveform import MeasurementError
 
 
@@ -37,3 +37,25 @@ def test_window_outside_record_fails():
         mean_power([0.0, 1.0], [1.0, 1.0], [1.0, 1.0], 0.5, 2.0)
     with pytest.raises(MeasurementError):
         mean_power([0.0, 1.0], [1.0, 1.0], [1.0, 1.0], 0.5, 0.5)
+
+
+def test_peak_takes_the_largest_magnitude_inside_the_window():
+    # a 2 nA pulse before the window, then 0.3 nA of leakage and a -0.5 nA dip
+    time = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    amps = [2e-9, 0.0, 0.3e-9, -0.5e-9, 0.1e-9, 0.1e-9]
+    assert peak_magnitude(time, amps, 2e-6, 5e-6) == pytest.approx(0.5e-9)
+    assert peak_magnitude(time, list(reversed(amps)), 0.0, 3e-6) == pytest.approx(0.5e-9)
+    assert peak_magnitude(time, amps, 0.0, 5e-6) == pytest.approx(2e-9)
+
+
+def test_peak_counts_the_window_ends():
+    # the window starts half way down the 2 nA pulse's falling side
+    time = [0.0, 1e-6, 2e-6]
+    assert peak_magnitude(time, [2e-9, 0.0, 0.0], 0.5e-6, 2e-6) == pytest.approx(1e-9)
+
+
+def test_peak_window_outside_record_fails():
+    with pytest.raises(MeasurementError):
+        peak_magnitude([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+    with pytest.raises(MeasurementError):
+        peak_magnitude([0.0, 1.0], [1.0, 1.0], 0.7, 0.2)

@@ -5,6 +5,7 @@
 import pytest
 
 from wastherm.ratio import improvement, main, ratio_error_pct
+from wastherm import theta
 from wastherm.theta import split_factor
 from wastherm.waveform import MeasurementError
 
@@ -63,3 +64,18 @@ def test_command_fails_on_missing_probe(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("ic_a = 2.0e-07\nic_b = 2.0e-07\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main() == 1
+
+
+def test_theta_command_reads_the_betas(tmp_path, monkeypatch, capsys):
+    # equal betas of 500 give theta = 1/2 - 1/500
+    (tmp_path / "run.log").write_text("beta_a = 500\nbeta_b = 500\nbeta_4 = 500\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert theta.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["theta"]) == pytest.approx(0.498)
+
+
+def test_theta_command_fails_on_garbled_beta(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("beta_a = 500\nbeta_b = nan-ish\nbeta_4 = 500\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert theta.main() == 1

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .count import expected_ones, ones, reset_release, transfer_bits
 from .model import run_model
-from .power import mean_power
+from .power import mean_power, peak_magnitude
 from .waveform import MeasurementError, parse_values, read_raw_last, read_wrdata
 
 CYCLES = 128
@@ -24,6 +24,13 @@ COSIM = Path("build/rtl/wastherm_ctrl_cosim.vvp")
 RESET_RELEASE = 250e-6
 START_AT = 262.5e-6
 CONVERSION_START = 280e-6
+
+# Solver
+# The whole circuit stalls ngspice at a few phase edges in a conversion at
+# the default charge tolerance of 10 fC. Below 0.1 fC it runs through at most
+# corners, and a stall reruns the conversion at the next, tighter tolerance
+# (design failure note "Whole-circuit transient stalls at a phase edge").
+CHARGE_TOLERANCES = (1e-16, 1e-17, 1e-18)
 
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"Unable to open|is not a valid|Transient op finished", re.M)
@@ -52,13 +59,14 @@ def simulate(corner, name, body):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
-                    f".param vddd={corner.vddd}\n{body}\n.end\n")
+                    f"{body}\n.end\n")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=60 * 60)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or (found := _ERRORS.search(text)):
-        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+    found = _ERRORS.search(text)
+    if done.returncode != 0 or found:
+        reason = ", ".join(([found[0].strip()] if found else []) + ([f"exit code {done.returncode}"] if done.returncode else []))
         raise MeasurementError(f"ngspice failed on {name} ({reason}); see {log}")
     return text
 
@@ -151,7 +159,7 @@ def nodesets(voltages):
 # Whole circuit
 # -----------------------------------------------------------------------------
 
-def conversion_deck(corner, stop):
+def conversion_deck(corner, stop, charge_tolerance):
     rise = 5e-9
     return f"""
 .include "{Path.cwd() / 'cells/wastherm.sp'}"
@@ -176,10 +184,20 @@ Xtop vdda 0 vddd clk rst_n start
 Rdone done 0 1meg
 Rbusy busy 0 1meg
 
+* Charge tolerance, see the design failure note "Whole-circuit transient
+* stalls at a phase edge"
+.option chgtol={charge_tolerance:g}
+
 .control
-save v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) i(vdda) v(xtop.vbe) v(xtop.dvbe)
-tran 20n {stop} 0 100n
-wrdata convert.dat v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) -i(vdda)
+save v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) i(vdda) @n.xtop.xcore.xmsi.nsg13_lv_pmos[ids]
+* From all nodes at zero (uic), as the supply ramp starts; see the design
+* failure note "Whole-circuit transient stalls at a phase edge".
+tran 20n {stop} 0 100n uic
+* wrdata drops device probes and expressions without a word, so both are
+* named vectors first
+let idda = -i(vdda)
+let inject = @n.xtop.xcore.xmsi.nsg13_lv_pmos[ids]
+wrdata convert.dat v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) idda inject
 .endc
 """
 
@@ -214,17 +232,28 @@ def main():
 
         # Transistors
         stop = CONVERSION_START + (CYCLES + 1.5) * PERIOD
-        simulate(corner, "convert", conversion_deck(corner, stop))
-        time, wave = read_wrdata(corner.folder / "convert.dat", ["clk", "sel", "rst", "vdda", "idda"])
+        for attempt, charge_tolerance in enumerate(CHARGE_TOLERANCES, 1):
+            try:
+                simulate(corner, "convert", conversion_deck(corner, stop, charge_tolerance))
+                break
+            except MeasurementError as error:
+                if "Timestep too small" not in str(error) or attempt == len(CHARGE_TOLERANCES):
+                    raise
+                print(f"note: attempt {attempt} stalled with chgtol={charge_tolerance:g}; "
+                      f"rerun with {CHARGE_TOLERANCES[attempt]:g}", file=sys.stderr)
+        print(f"solver_attempts = {attempt}")
+        time, wave = read_wrdata(corner.folder / "convert.dat", ["clk", "sel", "rst", "vdda", "idda", "inject"])
         release = reset_release(time, wave["rst"], corner.vddd)
         bits = transfer_bits(time, wave["clk"], wave["sel"], release, CYCLES, corner.vddd)
         count = ones(bits, CYCLES)
         power = mean_power(time, wave["vdda"], wave["idda"], release, release + CYCLES * PERIOD)
+        inject = peak_magnitude(time, wave["inject"], release, release + CYCLES * PERIOD)
         print(f"count_transistors = {count}")
         print(f"bits_transistors = {''.join(map(str, bits))}")
         print(f"bits_model = {''.join(map(str, model_bits))}")
         print(f"count_error = {count - model_count}")
         print(f"power_uw = {power * 1e6:.5g}")
+        print(f"startup_na = {inject * 1e9:.4g}")
     except (MeasurementError, subprocess.TimeoutExpired, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
 # =============================================================================
-# power.py  Mean supply power over a window
+# power.py  Mean supply power and peak current over a window
 # =============================================================================
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, value_at
 
 
 def mean_power(time, volts, amps, start, stop):
@@ -30,3 +30,18 @@ def mean_power(time, volts, amps, start, stop):
 
         energy += 0.5 * (power_at(left) + power_at(right)) * (right - left)
     return energy / (stop - start)
+
+
+def peak_magnitude(time, values, start, stop):
+    """Largest magnitude of a waveform over a window, samples and both ends.
+
+    It takes the start-up injector's current during a conversion, where a
+    single pulse of leakage matters as much as its mean.
+    """
+    if not stop > start:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s leaves the waveform ({time[0]:g} to {time[-1]:g} s)")
+    inside = [abs(value) for when, value in zip(time, values) if start <= when <= stop]
+    ends = [abs(value_at(time, values, start)), abs(value_at(time, values, stop))]
+    return max(inside + ends)

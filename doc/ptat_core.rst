@@ -1,0 +1,220 @@
+==================
+Wastherm PTAT core
+==================
+
+1. Design
+=========
+
+The core is a ΔVBE/R cell built from npn13G2 units, with split-collector base-current compensation drawn in a flat form. Qa (eight units) is diode-connected at node B with its emitters at node E1, and the rppd resistor R runs from E1 to ground. Qb (one unit) shares the base node B, has its emitter at ground and its collector at node CB. Qb therefore runs at eight times the current density of Qa, and V(E1) = VBE_b − VBE_a is close to (kT/q)·ln 8 whatever the value of R. The core delivers vbe = V(B) and dvbe = V(E1).
+
+The split-collector principle is that of "Current Mirror Circuit with Accurate Mirror Gain for Low β Transistors" (Chen, Whiteside and Geiger), Section 3. The form given there stacks a helper VBE on the input transistor, which does not fit together with a PMOS cascode under 1.08 V at ss and 0 °C. Here the helper is Q4, a six-unit transistor with its base at CB and its emitters at ground. Three of its collectors (the reference share) feed the PMOS mirror, and three (the diverted share, θ = 1/2) leave the core at ibias as the PTAT sink of the OTA's bias. The mirror returns equal currents into B and CB, so the loop holds IC_b at the value that makes the drop across R equal ΔVBE, about 200 nA at tt.
+
+The ports are listed in the following table.
+
++-------+-----------+----------------------------------------------------------+
+| Port  | Direction | Description                                              |
++=======+===========+==========================================================+
+| vdda  | supply    | analog supply, 1.08 to 1.32 V                            |
++-------+-----------+----------------------------------------------------------+
+| vssa  | supply    | analog ground, emitters of every npn13G2                 |
++-------+-----------+----------------------------------------------------------+
+| vbe   | output    | node B, VBE of Qb                                        |
++-------+-----------+----------------------------------------------------------+
+| dvbe  | output    | node E1, ΔVBE across R                                   |
++-------+-----------+----------------------------------------------------------+
+| vbp   | output    | gate of the mirror, for PTAT copies in other blocks      |
++-------+-----------+----------------------------------------------------------+
+| vcp   | output    | cascode gate bias, for cascoded copies in other blocks   |
++-------+-----------+----------------------------------------------------------+
+| ibias | output    | diverted collectors of Q4, a PTAT sink of about I        |
++-------+-----------+----------------------------------------------------------+
+
+1.1 Devices
+-----------
+
+The devices of the core are listed in the following table. Every bipolar device is an npn13G2 unit with Nx = 1 and selft = 0, because self-heating at these currents is a few millikelvin and the self-heating node stalls the solver at zero current.
+
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Device             | Instances         | Size                                   | Connection                                |
++====================+===================+========================================+===========================================+
+| Qa                 | XQA1 to XQA8      | 8 units                                | collectors and bases at B, emitters at E1 |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Qb                 | XQB               | 1 unit                                 | collector CB, base B, emitter vssa        |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Q4 reference share | XQ4R1 to XQ4R3    | 3 units                                | collectors at vbp, bases at CB            |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Q4 diverted share  | XQ4D1 to XQ4D3    | 3 units                                | collectors at ibias, bases at CB          |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| R                  | XR1               | rppd, 0.5 µm by 130.5 µm, 3 bends,     | E1 to vssa                                |
+|                    |                   | about 270 kΩ                           |                                           |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| C_CB               | XCCB              | cap_cmim, 51.5 µm by 51.5 µm, about    | CB to vssa, dominant pole of the loop     |
+|                    |                   | 4 pF                                   |                                           |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Mirror             | XMPR, XMPA, XMPB  | sg13_lv_pmos, 1 µm by 1 µm each        | reference, output into B, output into CB  |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Mirror cascodes    | XMCR, XMCA, XMCB  | sg13_lv_pmos, 1 µm by 1 µm each        | gates at vcp                              |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Cascode bias       | XMDC              | sg13_lv_pmos, 0.15 µm by 6 µm, diode   | sets vcp one VSG below vdda               |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Cascode bias sink  | XNC1 to XNC8      | sg13_lv_nmos, 0.15 µm by 40 µm, gates  | long-channel current into XMDC            |
+|                    |                   | at vdda, in series                     |                                           |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Current copy       | XMSS, XMSC        | sg13_lv_pmos, 1 µm by 1 µm each        | copy of the mirror current into sense     |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Sense sink         | XNS1 to XNS8      | sg13_lv_nmos, 0.15 µm by 40 µm, gates  | long NMOS sink well below I, from sense   |
+|                    |                   | at vdda, in series                     |                                           |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+| Injector           | XMSI              | sg13_lv_pmos, 0.15 µm by 8 µm          | vdda into CB, gate at sense               |
++--------------------+-------------------+----------------------------------------+-------------------------------------------+
+
+The mirror ratio M = I_A / I_B and the reference gain b = I_B / I_ref are both 1, because all three mirror branches use the same device. The six-unit choice for Q4 and its 3 : 3 split are set in Section 3.
+
+1.2 Start-up
+------------
+
+At power-up no current flows in the mirror, so the sense sink holds sense low and the injector charges CB. Q4 then conducts, pulls vbp down and turns the mirror on. Once the copy of the mirror current exceeds the sense sink, sense rises towards vdda and the injector turns off. The start-up senses current rather than the voltage of B, because B dips on every VBE transfer of the integrator and its resting level moves by about 140 mV across the corners. Injecting into CB charges the node that turns Q4 on, so the start-up cannot release while Q4 is still off.
+
+1.3 Compensation
+----------------
+
+C_CB sets the dominant pole of the core loop. The loop crosses over near ln 8·(1 − θ)·g_m4 / (2π·C_CB), where g_m4 is the transconductance of all six Q4 units. The ΔVBE sampling capacitor on E1 adds a pole whose ratio to the crossover is (ln 8)²·C_E1/C_CB. With C_E1 of about 0.22 pF (α·C_u) and C_CB of about 4 pF this ratio is about 0.24, below 1/3 at every corner and temperature because it holds no process or bias term.
+
+2. Split factor
+===============
+
+The split factor θ that makes IC_a / IC_b equal M follows from the base currents at nodes B and CB. The reference current is the reference share of Q4, I_ref = (1 − θ)·IC_4, where IC_4 is the collector current of all six units. The mirror delivers I_B = b·I_ref into CB and I_A = M·I_B into B. Each device's base current is its collector current over its own β.
+
+Node B carries the collectors of Qa and the bases of Qa and Qb, so
+
+.. math::
+
+   I_A = IC_a \left(1 + \frac{1}{\beta_a}\right) + \frac{IC_b}{\beta_b}
+
+Node CB carries the collector of Qb and the bases of Q4, so
+
+.. math::
+
+   I_B = IC_b + \frac{IC_4}{\beta_4} = IC_b + \frac{I_B}{b\,(1-\theta)\,\beta_4}
+
+Setting IC_a = M·IC_b in the first equation and using I_A = M·I_B gives
+
+.. math::
+
+   \frac{IC_b}{I_B} = \frac{M}{M + L}, \qquad L = \frac{M}{\beta_a} + \frac{1}{\beta_b}
+
+The second equation gives IC_b / I_B = 1 − 1/(b·(1 − θ)·β_4). Equating the two yields the split that makes the ratio exact:
+
+.. math::
+
+   b\,(1-\theta) = \frac{M + \dfrac{M}{\beta_a} + \dfrac{1}{\beta_b}}{\beta_4\left(\dfrac{M}{\beta_a} + \dfrac{1}{\beta_b}\right)}
+
+For equal β and M = b = 1 this reduces to θ = 1/2 − 1/β. A split of exactly 1/2 then leaves a ratio error of about 4/β², and θ = 0 leaves about 1/β. Near θ = 1/2 a split error δθ moves the ratio by about 4·δθ/β_4, so a split within 0.05 of the exact value costs at most about 0.05 % at the lowest β_4 of Section 3. The equation leaves out the Early effect and the mirror's own error, which the ratio bench includes.
+
+3. Unit count and split
+=======================
+
+β falls at low current, so each β in the equation of Section 2 is taken at the device's own current density. Qa runs at I/8 per unit and Qb at I per unit. Q4 carries 2·I in six units, or I/3 per unit, which lies between the two. At tt and ss_cold 1/β_4 lies close to the mean of 1/β_a and 1/β_b, so θ lies close to 1/2 although β itself changes by a factor of two across the corners. The collector of Qb sits at VBE of Q4, which holds it near the collector-emitter voltage of Qa and keeps the Early error small.
+
+The gains at the operating point and the split from the equation of Section 2 are given in the following table. Each row comes from the run "signoff sim signoff/wastherm.toml beta --corner X" on the schematic, at the corner's own supply and temperature.
+
++---------+-------------+--------+--------+--------+---------+
+| Corner  | Temperature | β_a    | β_b    | β_4    | θ       |
++=========+=============+========+========+========+=========+
+| tt      | 27 °C       | 528.42 | 620.08 | 576.11 | 0.50306 |
++---------+-------------+--------+--------+--------+---------+
+| ss_cold | 0 °C        | 367.56 | 425.54 | 396.33 | 0.49987 |
++---------+-------------+--------+--------+--------+---------+
+| ff_hot  | 85 °C       | 710.98 | 850.08 | 846.57 | 0.54148 |
++---------+-------------+--------+--------+--------+---------+
+
+The exact split lies between 0.500 and 0.542. Six units allow steps of 1/6, and the nearest step is the 3 : 3 split of θ = 1/2, which lies within 0.045 of the exact value at every corner. At ff_hot and 85 °C β_4 comes close to β_b, which moves θ up and leaves the least margin to the 0.55 bound of the core_split row.
+
+4. Performance
+==============
+
+Every figure in this section comes from the schematic. The ratio and supply rows are to be judged on the extracted core, which does not exist yet, so these figures stand in for it until the layout is drawn.
+
+4.1 Collector-current ratio
+---------------------------
+
+The ratio error against M = 1, with θ = 1/2 and with a copy of the core at θ = 0, is given in the following table. Each corner comes from one run, "signoff sim signoff/wastherm.toml ratio --corner X" on the schematic, which covers 0, 27 and 85 °C at the corner's own supply. The base-emitter voltages of the same runs are used in Section 5.
+
++---------+-------------+-----------------+---------------------+-------------+
+| Corner  | Temperature | Error, θ = 1/2  | Error, θ = 0        | Improvement |
++=========+=============+=================+=====================+=============+
+| tt      | 0 °C        | 0.0059 %        | 0.145 %             | 24.8        |
++---------+-------------+-----------------+---------------------+-------------+
+| tt      | 27 °C       | 0.0068 %        | 0.174 %             | 25.6        |
++---------+-------------+-----------------+---------------------+-------------+
+| tt      | 85 °C       | 0.0183 %        | 0.240 %             | 13.1        |
++---------+-------------+-----------------+---------------------+-------------+
+| ss_cold | 0 °C        | 0.0065 %        | 0.251 %             | 38.9        |
++---------+-------------+-----------------+---------------------+-------------+
+| ss_cold | 27 °C       | 0.0075 %        | 0.300 %             | 40.2        |
++---------+-------------+-----------------+---------------------+-------------+
+| ss_cold | 85 °C       | 0.0179 %        | 0.408 %             | 22.7        |
++---------+-------------+-----------------+---------------------+-------------+
+| ff_hot  | 0 °C        | 0.0086 %        | 0.085 %             | 9.8         |
++---------+-------------+-----------------+---------------------+-------------+
+| ff_hot  | 27 °C       | 0.0118 %        | 0.103 %             | 8.8         |
++---------+-------------+-----------------+---------------------+-------------+
+| ff_hot  | 85 °C       | 0.0388 %        | 0.161 %             | 4.1         |
++---------+-------------+-----------------+---------------------+-------------+
+
+The worst compensated error is 0.039 %, at ff_hot and 85 °C, against the 1 % of the ratio_accuracy row. The ratio_improvement row is judged at tt and 27 °C only, where the improvement is 25.6. The improvement is smallest at ff_hot and 85 °C, where the exact split is furthest from 1/2.
+
+4.2 Start-up, supply and loop stability
+---------------------------------------
+
+The start-up, supply and loop figures are given in the following table. Each figure comes from the run "signoff sim signoff/wastherm.toml BENCH --corner X" on the schematic, where BENCH is named in the column heading, at the corner's own temperature. The startup bench ramps the supply to the corner's own value in 10 µs and reports the time at which the collector current of Qb stays within 1 % of its final value. The supply bench steps its own supply through 1.08, 1.2 and 1.32 V at every corner. The core_loop bench breaks the loop at the mirror gate, with the ΔVBE sampling capacitor on E1 in phase 1 and the VBE capacitor on B in phase 2, and loads vbp and vcp with the OTA's bias devices.
+
++---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
+| Corner  | Temperature | startup,  | supply, ΔVBE at      | supply, ΔVBE shift   | core_loop, phase 1     | core_loop, phase 2     |
+|         |             | settling  | 1.2 V                | 1.08 to 1.32 V       | crossover, margin      | crossover, margin      |
++=========+=============+===========+======================+======================+========================+========================+
+| tt      | 27 °C       | 16.0 µs   | 55.042 mV            | 0.0018 %             | 606 kHz, 67.0°         | 623 kHz, 76.0°         |
++---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
+| ss_cold | 0 °C        | 19.2 µs   | 49.865 mV            | 0.0015 %             | 501 kHz, 68.0°         | 517 kHz, 77.0°         |
++---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
+| ff_hot  | 85 °C       | 15.7 µs   | 66.325 mV            | 0.0060 %             | 743 kHz, 65.0°         | 765 kHz, 74.0°         |
++---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
+
+The rows are met with margin at every corner: power_up (at most 200 µs), supply_shift (at most 0.1 %) and core_stability (at least 45° in both phases). Phase 1 has the lower margin, because the sampling capacitor on E1 adds the second pole of Section 1.3.
+
+5. Limitations
+==============
+
+5.1 Bipolar card range
+----------------------
+
+The npn13G2 card of the SG13G2 PDK states its validity for VBE from 0.65 to 0.96 V (header of the npn13G2 model card, "Valid range for model"). At about 200 nA a unit, the core runs below that range. The base-emitter voltages of Qb and of one Qa unit are given in the following table, from the same ratio runs as Section 4.1 (schematic).
+
++---------+-------------+------------+-------------+
+| Corner  | Temperature | VBE of Qb  | VBE of Qa   |
++=========+=============+============+=============+
+| tt      | 0 °C        | 662.8 mV   | 613.0 mV    |
++---------+-------------+------------+-------------+
+| tt      | 27 °C       | 623.6 mV   | 568.6 mV    |
++---------+-------------+------------+-------------+
+| tt      | 85 °C       | 537.1 mV   | 470.8 mV    |
++---------+-------------+------------+-------------+
+| ss_cold | 0 °C        | 667.7 mV   | 617.9 mV    |
++---------+-------------+------------+-------------+
+| ss_cold | 27 °C       | 629.0 mV   | 574.0 mV    |
++---------+-------------+------------+-------------+
+| ss_cold | 85 °C       | 543.6 mV   | 477.3 mV    |
++---------+-------------+------------+-------------+
+| ff_hot  | 0 °C        | 659.8 mV   | 610.0 mV    |
++---------+-------------+------------+-------------+
+| ff_hot  | 27 °C       | 620.3 mV   | 565.3 mV    |
++---------+-------------+------------+-------------+
+| ff_hot  | 85 °C       | 533.2 mV   | 466.8 mV    |
++---------+-------------+------------+-------------+
+
+Only Qb at 0 °C lies inside the stated range. Every other operating point lies up to 183 mV below it, so β and the temperature behaviour of VBE in this design are extrapolations of the card. Raising VBE of Qb at ff_hot and 85 °C from 533 mV to 650 mV takes about 1.6 decades of current, or roughly 45 times the present 0.27 µA in each branch. That exceeds the 6 µW power limit of the specification many times over, so there is no fix within the power limit. No bench can cover this limitation, because the kit gives no card for the region and every bench of the project uses the same card.
+
+5.2 Split over temperature
+--------------------------
+
+The beta bench runs only at each corner's own temperature, so θ at ff_hot and 0 °C or at tt and 85 °C is not tabulated. The ratio bench covers those points through the ratio error itself.
