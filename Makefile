@@ -44,7 +44,7 @@ $(MODEL): model/wastherm_model_run.sv model/wastherm_model.sv $(RTL)
 # ------------------------------------------------------------------------------
 
 convert: all
-	signoff sim signoff/wastherm.toml convert --corner tt
+	signoff sim signoff/wastherm.toml convert --corner tt --at temp=27
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wastherm.convert import Corner, capacitor_ratios
+from wastherm.convert import Corner, capacitor_ratios, clock_edges
 from wastherm.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -44,3 +44,14 @@ def test_corner_takes_the_logic_supply():
     corner = Corner({"SIGNOFF_DIR": "x", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.08",
                      "SIGNOFF_VDDD": "1.08", "SIGNOFF_TEMP": "0"})
     assert (corner.vdd, corner.vddd, corner.temp) == (1.08, 1.08, 0.0)
+
+
+def test_clock_edges_rise_at_half_period_and_every_period():
+    points = clock_edges(30e-6, 5e-9).split()
+    times = [float(word) for word in points[0::2]]
+    levels = points[1::2]
+    assert times[:5] == pytest.approx([0.0, 5e-6, 5.005e-6, 10e-6, 10.005e-6])
+    assert levels[:5] == ["0", "0", "{vddd}", "{vddd}", "0"]
+    # three whole periods below 30 us, each with four points, after the start
+    assert len(times) == 1 + 3 * 4
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))

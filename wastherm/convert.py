@@ -26,11 +26,11 @@ START_AT = 262.5e-6
 CONVERSION_START = 280e-6
 
 # Solver
-# The whole circuit stalls ngspice at a few phase edges in a conversion at
-# the default charge tolerance of 10 fC. Below 0.1 fC it runs through at most
-# corners, and a stall reruns the conversion at the next, tighter tolerance
-# (design failure note "Whole-circuit transient stalls at a phase edge").
-CHARGE_TOLERANCES = (1e-16, 1e-17, 1e-18)
+# At the default charge tolerance of 10 fC the whole circuit stalls ngspice
+# where a phase starts. A stall at 0.1 fC reruns the conversion once at
+# 0.01 fC (design failure note "Whole-circuit transient stalls at a phase
+# edge").
+CHARGE_TOLERANCES = (1e-16, 1e-17)
 
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"Unable to open|is not a valid|Transient op finished", re.M)
@@ -159,6 +159,22 @@ def nodesets(voltages):
 # Whole circuit
 # -----------------------------------------------------------------------------
 
+def clock_edges(stop, rise):
+    """PWL points of clk, every edge listed, rising at PERIOD/2 and then each PERIOD.
+
+    A periodic pulse source stalled ngspice at the start of one particular clk
+    edge, whatever the tolerances, corner or circuit (design failure note
+    "Whole-circuit transient stalls at a phase edge"). Edges listed one by one
+    run through.
+    """
+    points, edge = ["0 0"], 0
+    while (rising := PERIOD / 2 + edge * PERIOD) < stop:
+        falling = rising + PERIOD / 2
+        points += [f"{rising:.9g} 0", f"{rising + rise:.9g} {{vddd}}", f"{falling:.9g} {{vddd}}", f"{falling + rise:.9g} 0"]
+        edge += 1
+    return " ".join(points)
+
+
 def conversion_deck(corner, stop, charge_tolerance):
     rise = 5e-9
     return f"""
@@ -172,7 +188,7 @@ Vddd vddd_source 0 pwl(0 0 10u {{vddd}})
 Rddd vddd_source vddd 1
 
 * Clock, reset and start through pad resistance
-Vclk clk_source 0 pulse(0 {{vddd}} {PERIOD / 2} {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
+Vclk clk_source 0 pwl({clock_edges(stop, rise)})
 Rclk clk_source clk 200
 Vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + rise} {{vddd}})
 Rrst rst_source rst_n 1k
