@@ -1,0 +1,95 @@
+# Wastherm
+
+Wastherm is a microwatt die-temperature sensor IP for IHP SG13G2. A self-biased ΔVBE core of npn13G2 units, with split-collector base-current compensation, delivers VBE and ΔVBE. A first-order incremental delta-sigma loop balances α·C_u·ΔVBE against C_u·VBE on a switched-capacitor integrator around a folded-cascode OTA, and a StrongARM comparator feeds a SystemVerilog controller that counts the ones of a 1024-cycle conversion at 100 kHz. A two-point trim turns the count into °C.
+
+```
+               vbp, vcp, ibias
+   +-----------+---------------------------+
+   | ptat_core |--vbe-->+-------------+    |     +-----+
+   | Qa Qb Q4  |--dvbe->| sc_frontend |-inn+---->| ota |--out--+
+   | mirror    |        | caps, gates |<---------|     |       |
+   | start-up  |        | vcm         |--vcm---->|     |       |
+   +-----------+        +-------------+          +-----+       |
+                            ^ phases        +------------+     |
+   clk --> clockgen --------+---- strobe -->| comparator |<----+
+              ^ sel, int_rst                +------------+
+              |                                   | cmp
+              +------ wastherm_ctrl (SystemVerilog) <--+
+                      count[10:0], done, busy
+```
+
+## 1. Ports
+
+The IP has the ports in the following table.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| vddd | supply | logic supply |
+| clk | input | 100 kHz conversion clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts one conversion of 1024 cycles |
+| count[10:0] | output | ones count of the last conversion |
+| done, busy | output | end-of-conversion pulse and conversion in progress |
+
+## 2. Blocks
+
+Each block is one file, listed in the following table. The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv MOS, npn13G2, rppd and cap_cmim devices, with the reason for each size beside the device.
+
+| Block | File | Function |
+|---|---|---|
+| PTAT core | cells/ptat_core.sp | Qa (8 units), Qb, Q4 (6 units split 3 : 3), cascoded PMOS mirror, current-sensing start-up |
+| OTA | cells/ota.sp | single-ended folded cascode, PMOS input, biased from the core's diverted collector |
+| Front end | cells/sc_frontend.sp | 9·C_u on ΔVBE, C_u on VBE, C_int = 10·C_u, integrator reset, vcm generator |
+| Comparator | cells/comparator.sp | StrongARM with PMOS input pair and SR latch |
+| Clock generator | cells/clockgen.sp | non-overlapping phases, delayed bottom-plate phases, selected transfer, strobe |
+| Top level | cells/wastherm.sp | the blocks, the co-simulated controller, logic drivers on vddd and wire loads |
+| Controller | rtl/wastherm_ctrl.sv | conversion sequence, one-cycle loop delay, ones counter |
+| Model | model/wastherm_model.sv | real-number loop with the controller inside |
+| Measurement | wastherm/ | Python package that turns simulation output into figures, with pytest tests in tests/ |
+
+The documents in doc/ are the PTAT core datasheet, the design review record and one note for each design failure with its cause and fix.
+
+## 3. Building and testing
+
+The project needs ngspice with OSDI support, Icarus Verilog, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification from the benches in signoff/wastherm.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+Two commands run the main job. The first builds the project and runs a conversion of 128 cycles on transistors at tt and 27 °C, and prints the ones count of the transistors and of the model. The second runs the tests.
+
+```
+make convert
+make test
+```
+
+Both build what they need first: the Python environment under build/, and the controller for co-simulation and the model, compiled with Icarus Verilog. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
+
+## 4. Results
+
+Every block is simulated as transistors from its schematic, and no layout is drawn yet. The figures in the following table come from the sign-off run of CI (`signoff run signoff/wastherm.toml`), and each names the bench that made it. Where a row runs at 0, 27 and 85 °C, the worst of the three is given. The counts are transistors less the model over the first 128 cycles of a conversion.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench, origin |
+|---|---|---|---|---|---|
+| ratio_accuracy | ≤ 1 % | 0.0183 % | 0.0179 % | 0.0388 % | ratio, schematic core |
+| ratio_improvement | ≥ 4 | 25.6 | | | ratio, schematic core |
+| power_up | ≤ 200 µs | 16.0 µs | 19.2 µs | 15.7 µs | startup, schematic |
+| supply_shift | ≤ 0.1 % | 0.0018 % | 0.0015 % | 0.0060 % | supply, schematic core |
+| converting_typical | ±2 counts | 0 | | | convert, schematic and model |
+| converting | ±2 counts | 0 | 0 | 0 | convert, schematic and model |
+| model_agreement | ±2 counts | 0 | 0 | −1 | convert at 0 and 85 °C, schematic and model |
+| power | ≤ 6 µW | 1.87 µW | | | convert, schematic |
+| power_stretch | ≤ 3 µW | 1.87 µW | | | convert, schematic |
+| ota_stability | ≥ 60° | 70.2° | 73.7° | 65.7° | ota_loop, schematic |
+| core_stability (own) | ≥ 45° | 67.0° | 68.0° | 65.0° | core_loop, schematic |
+| core_split (own) | 0.45 to 0.55 | 0.503 | 0.500 | 0.541 | beta, schematic |
+| startup_release (own) | ≤ 0.5 nA | 0.0011 nA | 0.00016 nA | 0.011 nA | convert, schematic |
+| comparator_decision (own) | ≤ 500 ns | 1.05 ns | 2.27 ns | 0.63 ns | comparator, schematic |
+| comparator_polarity (own) | 1 | 1 | 1 | 1 | comparator, schematic |
+| clockgen_nonoverlap (own) | ≥ 50 ns | 154 ns | 223 ns | 101 ns | clockgen, schematic |
+| clockgen_bottom_plate (own) | ≥ 5 ns | 20.1 ns | 33.0 ns | 14.3 ns | clockgen, schematic |
+| clockgen_logic (own) | 1 | 1 | 1 | 1 | clockgen, schematic |
+
+At tt and 27 °C the core gives VBE = 623.6 mV and ΔVBE = 55.04 mV, so 128·μ = 56.67 with α = 9, and both the transistors and the model count 57 ones (convert, schematic and model). CI ran every conversion at the first charge tolerance, with no rerun. The rows of the trim, the logic and the flow are not built yet.
+
+## 5. Open items
+
+Every figure that misses its limit, and every row or part of the specification not built yet, stands in signoff/pending with its reason. CI prints that list.
