@@ -13,8 +13,6 @@ vddota   vdda_ota 0 {vdd}
 
 xcore vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
-* the core can rest at zero current, so the solver is pointed at the live state
-.nodeset v(vbe)=0.6 v(dvbe)=0.055 v(xcore.cb)=0.57 v(vbp)={vdd-0.4} v(vcp)={vdd-0.56}
 
 xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1_b s1d s1d_b s2a s2a_b s2v s2v_b
 + s2d s2d_b rs rs_b sc_frontend
