@@ -15,7 +15,9 @@ vcm vcm 0 0.45
 vtail tail 0 {vdd-0.3}
 vcascode cascode 0 {vdd-0.12}
 xmtail tail vbp vdda vdda sg13_lv_pmos w=0.75u l=1u
-xmvcm tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
+xmvcm1 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
+xmvcm2 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
+xmvcm3 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
 xmcasa tail vcp cascode vdda sg13_lv_pmos w=4u l=1u
 xmcasb tail vcp cascode vdda sg13_lv_pmos w=4u l=1u
 

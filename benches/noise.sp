@@ -21,8 +21,8 @@ rnoise_input noise_input 0 1k
 
 xcore vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
-xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1_b s1d s1d_b s2a s2a_b s2v s2v_b
-+ s2d s2d_b rs rs_b sc_frontend
+xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1d s1d_b s2a s2v s2d s2d_b rs
++ sc_frontend
 
 xota vdda 0 vbp vcp ibias vcm summing out ota
 
@@ -43,23 +43,19 @@ vphase2   p2   0 0
 vphase2_b p2_b 0 {vdd}
 
 rs1   s1    p1   10k
-rs1b  s1_b  p1_b 10k
 rs1d  s1d   p1   10k
 rs1db s1d_b p1_b 10k
 rs2v  s2v   p2   10k
-rs2vb s2v_b p2_b 10k
 rs2d  s2d   p2   10k
 rs2db s2d_b p2_b 10k
 
 * transfer of alpha*Cu held open
 rs2a  s2a   0    10k
-rs2ab s2a_b high 10k
 
 * The integrator reset is held closed, so the OTA holds the summing node in
 * both phases and the operating point is defined. The VBE capacitor's top
 * plate then sees a low impedance, as at the virtual ground of a transfer.
 rrs   rs    high 10k
-rrsb  rs_b  0    10k
 
 * ------------------------------------------------------------------------------
 * Measurement
@@ -103,7 +99,7 @@ echo "alpha = $&alpha"
 
 * dVBE, phase 1
 let switch_ohm = 1 / (@n.xfront.xd1an.nsg13_lv_nmos[gds] + @n.xfront.xd1ap.nsg13_lv_pmos[gds])
-+              + 1 / (@n.xfront.xs1an.nsg13_lv_nmos[gds] + @n.xfront.xs1ap.nsg13_lv_pmos[gds])
++              + 1 / @n.xfront.xs1an.nsg13_lv_nmos[gds]
 let dvbe_band = 1 / (4 * switch_ohm * alpha_cu)
 let dvbe_band_mhz = dvbe_band / 1e6
 echo "dvbe_band_mhz = $&dvbe_band_mhz"
@@ -126,7 +122,7 @@ alter vphase2_b dc = 0
 op
 let vbe_phase2_v = v(vbe)
 let switch_ohm = 1 / (@n.xfront.xd2vn.nsg13_lv_nmos[gds] + @n.xfront.xd2vp.nsg13_lv_pmos[gds])
-+              + 1 / (@n.xfront.xs2vn.nsg13_lv_nmos[gds] + @n.xfront.xs2vp.nsg13_lv_pmos[gds])
++              + 1 / @n.xfront.xs2vn.nsg13_lv_nmos[gds]
 let vbe_band = 1 / (4 * switch_ohm * {$op_plot}.cu)
 let vbe_band_mhz = vbe_band / 1e6
 echo "vbe_phase2_v = $&vbe_phase2_v"

@@ -14,28 +14,22 @@ vddota   vdda_ota 0 {vdd}
 xcore vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
 
-xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1_b s1d s1d_b s2a s2a_b s2v s2v_b
-+ s2d s2d_b rs rs_b sc_frontend
+xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1d s1d_b s2a s2v s2d s2d_b rs
++ sc_frontend
 
 * Phase 2 held static. The dVBE transfer runs first, and the VBE transfer
 * is selected below by swapping the resistors of s2a and s2v.
 vhigh  high  0 {vdd}
 rs1    s1    0    10k
-rs1b   s1_b  high 10k
 rs1d   s1d   0    10k
 rs1db  s1d_b high 10k
 rs2d   s2d   high 10k
 rs2db  s2d_b 0    10k
 rrs    rs    0    10k
-rrsb   rs_b  high 10k
 rs2ah  s2a   high 10k
 rs2al  s2a   0    1e12
-rs2abh s2a_b high 1e12
-rs2abl s2a_b 0    10k
 rs2vh  s2v   high 1e12
 rs2vl  s2v   0    10k
-rs2vbh s2v_b high 10k
-rs2vbl s2v_b 0    1e12
 
 * ------------------------------------------------------------------------------
 * OTA, loads and loop probe
@@ -89,12 +83,8 @@ set dvbe_plot = $curplot
 * VBE transfer
 alter rs2ah = 1e12
 alter rs2al = 10k
-alter rs2abh = 10k
-alter rs2abl = 1e12
 alter rs2vh = 10k
 alter rs2vl = 1e12
-alter rs2vbh = 1e12
-alter rs2vbl = 10k
 alter vinject acmag = 1
 alter iinject acmag = 0
 ac dec 40 1 1g

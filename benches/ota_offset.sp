@@ -16,23 +16,19 @@ vhigh  high  0 {vdd}
 
 xcore vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
-xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1_b s1d s1d_b s2a s2a_b s2v s2v_b
-+ s2d s2d_b rs rs_b sc_frontend
+xfront vdda 0 vbp vbe dvbe summing out vcm s1 s1d s1d_b s2a s2v s2d s2d_b rs
++ sc_frontend
 
 * Phase 1 with the integrator reset closed, which puts the OTA in unity
 * feedback through the reset switch
 rs1    s1    high 10k
-rs1b   s1_b  0    10k
 rs1d   s1d   high 10k
 rs1db  s1d_b 0    10k
 rs2a   s2a   0    10k
-rs2ab  s2a_b high 10k
 rs2v   s2v   0    10k
-rs2vb  s2v_b high 10k
 rs2d   s2d   0    10k
 rs2db  s2d_b high 10k
 rrs    rs    high 10k
-rrsb   rs_b  0    10k
 
 * ------------------------------------------------------------------------------
 * OTA and loads

@@ -23,8 +23,7 @@ XMP2 out mid vddd vddd sg13_lv_pmos w=2u   l=0.13u
 * Analog blocks
 XCORE  vdda vssa vbe dvbe vbp vcp ibias ptat_core
 XOTA   vdda vssa vbp vcp ibias vcm inn out ota
-XFRONT vdda vssa vbp vbe dvbe inn out vcm s1 s1_b s1d s1d_b s2a s2a_b s2v s2v_b s2d s2d_b rs rs_b
-+ sc_frontend
+XFRONT vdda vssa vbp vbe dvbe inn out vcm s1 s1d s1d_b s2a s2v s2d s2d_b rs sc_frontend
 XCMP   vdda vssa out vcm strobe q qb comparator
 XCLK   vdda vssa clk sel_drive rst_drive strobe s1 s1_b s1d s1d_b s2a s2a_b s2v s2v_b s2d s2d_b rs rs_b
 + clockgen
@@ -58,17 +57,13 @@ XW8  out    vssa cparasitic c=5f
 XW9  strobe vssa cparasitic c=3f
 XW10 q      vssa cparasitic c=2f
 XW11 s1     vssa cparasitic c=3f
-XW12 s1_b   vssa cparasitic c=3f
 XW13 s1d    vssa cparasitic c=3f
 XW14 s1d_b  vssa cparasitic c=3f
 XW15 s2a    vssa cparasitic c=3f
-XW16 s2a_b  vssa cparasitic c=3f
 XW17 s2v    vssa cparasitic c=3f
-XW18 s2v_b  vssa cparasitic c=3f
 XW19 s2d    vssa cparasitic c=3f
 XW20 s2d_b  vssa cparasitic c=3f
 XW21 rs     vssa cparasitic c=3f
-XW22 rs_b   vssa cparasitic c=3f
 XW23 sel_drive vssa cparasitic c=3f
 XW24 rst_drive vssa cparasitic c=3f
 XW25 clk    vssa cparasitic c=5f

@@ -18,11 +18,14 @@ module wastherm_model (
     input  real         m,
     input  real         r,
     input  real         tr_c,
+    input  real         tn,
     input  real         alpha,
     input  real         cint_ratio,
     input  real         gain,
     input  real         vos,
     input  real         vc,
+    input  real         leak,
+    input  real         cu,
     output logic        sel,
     output logic        int_rst,
     output logic [10:0] count,
@@ -38,20 +41,21 @@ module wastherm_model (
 
     logic cmp;
     real  kelvin, share, thermal, vbe, dvbe;
-    real  closed, next;
+    real  closed, drift, next;
+    real  last_edge = 0.0;
 
     // =========================================================================
     // Core
     // =========================================================================
 
     //   VBE(T)  = VG0 - (VG0 - VBE(Tr))·T/Tr - (η - m)·(kT/q)·ln(T/Tr)
-    //   ΔVBE(T) = (kT/q)·ln(8·r)
+    //   ΔVBE(T) = (kT/q)·ln(8·r)·(1 + tn·(T - Tr))
     task automatic sample_core;
         kelvin  = temp_c + ZERO_CELSIUS;
         share   = kelvin / (tr_c + ZERO_CELSIUS);
         thermal = BOLTZMANN * kelvin / CHARGE;
         vbe     = vg0 - (vg0 - vbe_tr) * share - (eta - m) * thermal * $ln(share);
-        dvbe    = thermal * $ln(DENSITY * r);
+        dvbe    = thermal * $ln(DENSITY * r) * (1.0 + tn * (temp_c - tr_c));
     endtask
 
     // =========================================================================
@@ -79,20 +83,25 @@ module wastherm_model (
     // vcm in phase 1 and given up there in phase 2 leaves
     //   C_u·(VBE - V_os)         out of C_int on a VBE transfer (sel high)
     //   α·C_u·(ΔVBE + V_os)      into C_int on a ΔVBE transfer
-    // and the reset closes the OTA around itself at vcm + V_os. The
-    // comparator strobes after the transfer against vcm + V_c, so it decides
-    // on the new output.
+    // and the reset closes the OTA around itself at vcm + V_os. The leakage
+    // current into the summing node over the cycle, the OTA's gate current
+    // and the switches', leaves
+    //   leak·t/C_u                out of C_int
+    // The comparator strobes after the transfer against vcm + V_c, so it
+    // decides on the new output.
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n || int_rst) begin
             next = vos * gain / (gain + 1.0);
         end else begin
             sample_core();
             closed = cint_ratio * (1.0 + 1.0 / gain);
+            drift  = leak * ($realtime - last_edge) * 1.0e-9 / cu;
             if (sel)
-                next = (closed * vout - (vbe - vos)) / (closed + 1.0 / gain);
+                next = (closed * vout - (vbe - vos) - drift) / (closed + 1.0 / gain);
             else
-                next = (closed * vout + alpha * (dvbe + vos)) / (closed + alpha / gain);
+                next = (closed * vout + alpha * (dvbe + vos) - drift) / (closed + alpha / gain);
         end
+        last_edge = $realtime;
         vout <= next;
         cmp  <= rst_n && (next > vc);
     end

@@ -13,13 +13,15 @@ module wastherm_model_run;
     logic        start = 1'b0;
     logic        sel, int_rst, done, busy;
     logic [10:0] count;
-    real         temp_c, vg0, vbe_tr, eta, m, r, tr_c, alpha, cint_ratio, gain, vos, vc, vout;
+    real         temp_c, vg0, vbe_tr, eta, m, r, tr_c, tn, alpha, cint_ratio, gain, vos, vc, leak, cu, vout;
     integer      cycles, transfer;
+    string       decisions;
+    logic        steered;
 
     wastherm_model model (
         .clk(clk), .rst_n(rst_n), .start(start),
-        .temp_c(temp_c), .vg0(vg0), .vbe_tr(vbe_tr), .eta(eta), .m(m), .r(r), .tr_c(tr_c),
-        .alpha(alpha), .cint_ratio(cint_ratio), .gain(gain), .vos(vos), .vc(vc),
+        .temp_c(temp_c), .vg0(vg0), .vbe_tr(vbe_tr), .eta(eta), .m(m), .r(r), .tr_c(tr_c), .tn(tn),
+        .alpha(alpha), .cint_ratio(cint_ratio), .gain(gain), .vos(vos), .vc(vc), .leak(leak), .cu(cu),
         .sel(sel), .int_rst(int_rst), .count(count), .done(done), .busy(busy), .vout(vout)
     );
 
@@ -32,15 +34,25 @@ module wastherm_model_run;
         if (!$value$plusargs("temp_c=%f", temp_c) || !$value$plusargs("vg0=%f", vg0) ||
             !$value$plusargs("vbe_tr=%f", vbe_tr) || !$value$plusargs("eta=%f", eta) ||
             !$value$plusargs("m=%f", m) || !$value$plusargs("r=%f", r) ||
-            !$value$plusargs("tr_c=%f", tr_c) || !$value$plusargs("alpha=%f", alpha) ||
+            !$value$plusargs("tr_c=%f", tr_c) || !$value$plusargs("tn=%f", tn) ||
+            !$value$plusargs("alpha=%f", alpha) ||
             !$value$plusargs("cint_ratio=%f", cint_ratio) || !$value$plusargs("gain=%f", gain) ||
             !$value$plusargs("vos=%f", vos) || !$value$plusargs("vc=%f", vc) ||
+            !$value$plusargs("leak=%f", leak) || !$value$plusargs("cu=%f", cu) ||
             !$value$plusargs("cycles=%d", cycles)) begin
-            $display("error: give +temp_c +vg0 +vbe_tr +eta +m +r +tr_c +alpha +cint_ratio +gain +vos +vc +cycles");
+            $display("error: give +temp_c +vg0 +vbe_tr +eta +m +r +tr_c +tn +alpha +cint_ratio +gain +vos +vc +leak +cu +cycles");
             $finish;
         end
-        if (gain <= 0.0 || cint_ratio <= 0.0 || r <= 0.0 || cycles < 1 || cycles > 1024) begin
-            $display("error: gain, cint_ratio and r must be positive and cycles 1 to 1024");
+        if (gain <= 0.0 || cint_ratio <= 0.0 || r <= 0.0 || cu <= 0.0 || cycles < 1 || cycles > 1024) begin
+            $display("error: gain, cint_ratio, r and cu must be positive and cycles 1 to 1024");
+            $finish;
+        end
+
+        // Decisions of another run, one character a transfer, in place of
+        // the comparator's
+        steered = $value$plusargs("decisions=%s", decisions);
+        if (steered && decisions.len() != cycles) begin
+            $display("error: %0d decisions given for %0d cycles", decisions.len(), cycles);
             $finish;
         end
     end
@@ -54,12 +66,19 @@ module wastherm_model_run;
 
     // Transfers
     // Each bit is read in the middle of its phase 2, as the transistor
-    // measurement does.
+    // measurement does, and the output after the transfer a quarter period
+    // after it ends.
     initial begin
         transfer = 0;
         @(negedge int_rst) #(PERIOD / 4);
         while (transfer < cycles) begin
+            if (steered && decisions[transfer] == "1")
+                force model.sel = 1'b1;
+            else if (steered)
+                force model.sel = 1'b0;
             $display("transfer %0d %0d %.9e", transfer, sel, vout);
+            #(PERIOD / 2);
+            $display("state %0d %.9e", transfer, vout);
             transfer = transfer + 1;
             @(posedge clk) #(PERIOD / 4);
         end

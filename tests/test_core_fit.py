@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -48,6 +49,17 @@ def test_fit_returns_its_parameters():
     assert found.tr == 27.0
     assert found.vbe_residual < 1e-12
     assert found.dvbe_residual < 1e-12
+
+
+@pytest.mark.parametrize("tn", [1.5e-4, -2e-4])
+def test_fit_returns_the_slope_of_dvbe(tn):
+    # the pair's ΔVBE/(kT/q) rises 1.4 % from 0 to 85 C with tn = 1.6e-4 per kelvin
+    truth = replace(TRUTH, tn=tn)
+    found = fit_core(run(truth))
+    assert found.tn == pytest.approx(tn, rel=1e-9)
+    assert found.r == pytest.approx(1.004, abs=1e-12)
+    assert found.dvbe_residual < 1e-12
+    assert found.dvbe(85) / found.dvbe(0) == pytest.approx(358.15 / 273.15 * (1 + 58 * tn) / (1 - 27 * tn), rel=1e-12)
 
 
 def test_three_temperatures_fix_the_fit():

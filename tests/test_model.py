@@ -9,11 +9,11 @@ import pytest
 
 from wastherm.core_fit import CoreFit
 from wastherm.count import ones
-from wastherm.model import ModelParameters, parse_transfers, run_model
+from wastherm.model import ModelParameters, parse_transfers, run_model, steered_states
 from wastherm.waveform import MeasurementError
 
 CORE = CoreFit(vg0=0.979, vbe_tr=0.6236, eta=4.26, m=1.0, r=1.057, tr=27.0, vbe_residual=0.0, dvbe_residual=0.0)
-TYPICAL = ModelParameters(CORE, alpha=9.0, cint_ratio=10.0, gain=1e6, vos=0.0, vc=0.0)
+TYPICAL = ModelParameters(CORE, alpha=9.0, cint_ratio=10.0, gain=1e6, vos=0.0, vc=0.0, leak=0.0, cu=24.6e-15)
 
 
 def balance(parameters, temperature):
@@ -92,7 +92,7 @@ def test_parameter_that_is_not_finite_is_refused():
 
 def test_missing_parameter_is_refused():
     with pytest.raises(MeasurementError):
-        parse_transfers("error: give +temp_c +vg0 +vbe_tr +eta +m +r +tr_c +alpha +cint_ratio +gain +vos +vc +cycles\n", 128)
+        parse_transfers("error: give +temp_c +vg0 +vbe_tr +eta +m +r +tr_c +tn +alpha +cint_ratio +gain +vos +vc +leak +cu +cycles\n", 128)
 
 
 def test_missing_model_is_refused(tmp_path):
@@ -107,3 +107,52 @@ def test_short_or_garbled_output_is_refused():
         parse_transfers("transfer 0 x 0.0\n", 1)
     with pytest.raises(MeasurementError):
         parse_transfers("transfer 1 0 0.0\n", 1)
+
+
+def test_leak_lowers_every_step_by_its_charge():
+    # 10 pA for a 10 us cycle on C_int = 10·24.6 fF is 40.65 uV a transfer
+    leaky = replace(TYPICAL, leak=10e-12)
+    bits, plain = run_model(TYPICAL, 27.0, 16)
+    _, lowered = run_model(leaky, 27.0, 16)
+    states = steered_states(leaky, 27.0, bits)
+    reference = steered_states(TYPICAL, 27.0, bits)
+    for index, (low, high) in enumerate(zip(states, reference)):
+        assert high - low == pytest.approx((index + 1) * 10e-12 * 10e-6 / (10 * 24.6e-15), rel=1e-3)
+
+
+def test_leak_of_the_other_sign_raises_the_steps():
+    bits, _ = run_model(TYPICAL, 27.0, 8)
+    states = steered_states(replace(TYPICAL, leak=-10e-12), 27.0, bits)
+    reference = steered_states(TYPICAL, 27.0, bits)
+    assert states[-1] - reference[-1] == pytest.approx(8 * 10e-12 * 10e-6 / (10 * 24.6e-15), rel=1e-3)
+
+
+def test_steered_states_follow_the_given_decisions():
+    # all ones walks the output down by VBE/10 a transfer, whatever the comparator says
+    decisions = [1] * 6 + [0] * 6
+    states = steered_states(TYPICAL, 27.0, decisions)
+    assert states[0] == pytest.approx(-CORE.vbe(27.0) / 10.0, rel=1e-4)
+    assert states[5] - states[4] == pytest.approx(-CORE.vbe(27.0) / 10.0, rel=1e-4)
+    assert states[11] - states[10] == pytest.approx(9 * CORE.dvbe(27.0) / 10.0, rel=1e-4)
+
+
+def test_steered_states_follow_the_core_slope():
+    # tn of 1 %/K makes the ΔVBE step 1.58 times larger at 85 C than with tn = 0
+    sloped = replace(TYPICAL, core=replace(CORE, tn=0.01))
+    steep = steered_states(sloped, 85.0, [0, 0])
+    flat = steered_states(TYPICAL, 85.0, [0, 0])
+    assert (steep[1] - steep[0]) / (flat[1] - flat[0]) == pytest.approx(1.58, rel=1e-6)
+
+
+def test_decisions_that_are_not_bits_are_refused():
+    with pytest.raises(MeasurementError):
+        steered_states(TYPICAL, 27.0, [0, 2, 1])
+    with pytest.raises(MeasurementError):
+        steered_states(TYPICAL, 27.0, [])
+
+
+def test_model_lines_without_their_states_are_refused():
+    with pytest.raises(MeasurementError, match="states"):
+        parse_transfers("transfer 0 0 1e-3\ntransfer 1 1 2e-3\nstate 0 2e-3\n", 2)
+    with pytest.raises(MeasurementError):
+        parse_transfers("transfer 0 0 1e-3\nstate 1 2e-3\n", 1)

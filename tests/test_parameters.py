@@ -48,14 +48,14 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
 
 
 def test_core_fit_from_the_runs():
-    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4)
+    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4, leak=0.0, cu=24.6e-15)
     core = runs.core()
     assert (core.vg0, core.eta, core.r) == (pytest.approx(0.979, abs=1e-9), pytest.approx(4.26, abs=1e-7),
                                            pytest.approx(1.057, abs=1e-12))
 
 
 def test_offset_between_and_at_the_points():
-    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4)
+    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4, leak=0.0, cu=24.6e-15)
     assert runs.offset(27.0) == pytest.approx(offset_line(27.0), rel=1e-9)
     assert runs.offset(0.0) == pytest.approx(offset_line(0.0), rel=1e-9)
     assert runs.offset(85.0) == pytest.approx(offset_line(85.0), rel=1e-9)
@@ -65,7 +65,7 @@ def test_offset_between_and_at_the_points():
 
 
 def test_offset_outside_the_sweep_fails():
-    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=0.0)
+    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=0.0, leak=0.0, cu=24.6e-15)
     with pytest.raises(MeasurementError, match="outside"):
         runs.offset(90.0)
 

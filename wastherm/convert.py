@@ -8,11 +8,12 @@ import sys
 from pathlib import Path
 
 from .count import done_edges, expected_ones, ones, pins_count, reset_release, transfer_bits
-from .model import describe, run_model
+from .model import describe, run_model, steered_states
 from .parameters import block_runs
 from .power import mean_power, peak_magnitude
 from .powerup import Corner, simulate
 from .probes import netlist_name
+from .residue import phase1_states, residue
 from .waveform import MeasurementError, read_wrdata
 
 CYCLES = 128
@@ -149,6 +150,16 @@ def main():
         on_pins = pins_count(time, [wave[pin] for pin in COUNT_PINS], finish + PERIOD / 4, corner.vddd)
         power = mean_power(time, wave["vdda"], wave["idda"], release, release + CYCLES * PERIOD)
         inject = peak_magnitude(time, wave["inject"], release, release + CYCLES * PERIOD)
+        # Integrator state against the model with the same decisions
+        states = phase1_states(time, wave["clk"], wave["out"], wave["vcm"], release, CYCLES, corner.vddd)
+        index, difference = residue(states, steered_states(parameters, corner.temp, bits))
+        print(f"model_residue_mv = {abs(difference) * 1e3:.4g}")
+        print(f"model_residue_transfer = {index}")
+        print(f"state_end_mv = {states[-1] * 1e3:.5g}")
+        window = [value for when, value in zip(time, wave["out"]) if release <= when <= release + CYCLES * PERIOD]
+        print(f"out_low_v = {min(window):.5g}")
+        print(f"out_high_v = {max(window):.5g}")
+
         print(f"count_transistors = {count}")
         print(f"count_error = {count - model_count}")
         print(f"done_edges = {edges}")

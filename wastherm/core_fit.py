@@ -45,14 +45,17 @@ class CoreFit:
     """VBE(T) and ΔVBE(T) of the core, with temperatures in °C.
 
         VBE(T)  = VG0 − (VG0 − VBE(Tr))·T/Tr − (η − m)·(kT/q)·ln(T/Tr)
-        ΔVBE(T) = (kT/q)·ln(8·r)
+        ΔVBE(T) = (kT/q)·ln(8·r)·(1 + tn·(T − Tr))
 
     vg0 is VG0, the bandgap voltage extrapolated to 0 K, and vbe_tr is
     VBE(Tr) at the reference temperature tr. eta (η) is the temperature
     exponent of the saturation current and m that of the collector current.
     r takes up the departure of the collector-current density ratio of Qb
-    to Qa from 8, and is 1 for an ideal pair. The residuals are the largest
-    magnitudes of the fitted less the given values, in volts.
+    to Qa from 8, and is 1 for an ideal pair. tn is the relative slope of
+    ΔVBE/(kT/q) with temperature, which the emission coefficient's own
+    temperature coefficient and the reverse Early effect give the npn13G2
+    pair. The residuals are the largest magnitudes of the fitted less the
+    given values, in volts.
     """
 
     vg0: float
@@ -63,6 +66,7 @@ class CoreFit:
     tr: float
     vbe_residual: float
     dvbe_residual: float
+    tn: float = 0.0
 
     def vbe(self, temperature):
         share = kelvin(temperature) / kelvin(self.tr)
@@ -70,7 +74,7 @@ class CoreFit:
                 - (self.eta - self.m) * thermal_voltage(temperature) * math.log(share))
 
     def dvbe(self, temperature):
-        return thermal_voltage(temperature) * math.log(DENSITY * self.r)
+        return thermal_voltage(temperature) * math.log(DENSITY * self.r) * (1 + self.tn * (temperature - self.tr))
 
 
 # -----------------------------------------------------------------------------
@@ -81,8 +85,9 @@ def fit_core(points, tr=REFERENCE, m=PTAT):
     """CoreFit of (temperature in °C, VBE, ΔVBE) points, VBE and ΔVBE in volts.
 
     For a given m and Tr, VBE(T) is linear in VG0, VBE(Tr) and η, so one
-    linear least-squares solve gives all three. ΔVBE/(kT/q) is ln(8·r) at
-    every point, fitted in the least-squares sense on ΔVBE itself.
+    linear least-squares solve gives all three. ΔVBE/(kT/q) is a straight
+    line in temperature, ln(8·r) at Tr, fitted in the least-squares sense on
+    ΔVBE itself.
     """
     rows = sorted(finite_rows(points, 3, "a core point"))
     tr, m = finite(tr, "Tr"), finite(m, "m")
@@ -110,9 +115,10 @@ def fit_core(points, tr=REFERENCE, m=PTAT):
 
     # ΔVBE
     voltages = [thermal_voltage(temperature) for temperature in temperatures]
-    logarithm = (sum(dvbe * voltage for (_, _, dvbe), voltage in zip(rows, voltages))
-                 / sum(voltage * voltage for voltage in voltages))
-    r = math.exp(logarithm) / DENSITY
+    logarithm, rise = least_squares([(voltage, voltage * (temperature - tr))
+                                      for voltage, temperature in zip(voltages, temperatures)],
+                                     [dvbe for _, _, dvbe in rows])
+    r, tn = math.exp(logarithm) / DENSITY, rise / logarithm
 
     # VBE must fall with temperature
     slope = -(vg0 - vbe_tr) / reference - (eta - m) * BOLTZMANN / CHARGE
@@ -120,7 +126,7 @@ def fit_core(points, tr=REFERENCE, m=PTAT):
         raise MeasurementError(f"the fitted VBE rises by {slope * 1e3:.3g} mV/K at Tr, so the points are not a VBE")
 
     # Residuals
-    found = CoreFit(vg0, vbe_tr, eta, m, r, tr, 0.0, 0.0)
+    found = CoreFit(vg0, vbe_tr, eta, m, r, tr, 0.0, 0.0, tn)
     return replace(found,
                    vbe_residual=max(abs(found.vbe(temperature) - vbe) for temperature, vbe, _ in rows),
                    dvbe_residual=max(abs(found.dvbe(temperature) - dvbe) for temperature, _, dvbe in rows))

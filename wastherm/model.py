@@ -19,6 +19,8 @@ class ModelParameters:
     core is the fitted VBE(T) and ΔVBE(T). alpha and cint_ratio are the
     ΔVBE and integrating capacitors over C_u, gain the OTA's open-loop gain
     in V/V, vos the OTA's input offset and vc the comparator's, in volts.
+    leak is the mean current into the summing node over a cycle, in
+    amperes, and cu the capacitance of C_u, in farads.
     """
 
     core: CoreFit
@@ -27,22 +29,41 @@ class ModelParameters:
     gain: float
     vos: float
     vc: float
+    leak: float
+    cu: float
 
     def arguments(self, temperature):
         values = {"temp_c": temperature, "vg0": self.core.vg0, "vbe_tr": self.core.vbe_tr, "eta": self.core.eta,
-                  "m": self.core.m, "r": self.core.r, "tr_c": self.core.tr, "alpha": self.alpha,
-                  "cint_ratio": self.cint_ratio, "gain": self.gain, "vos": self.vos, "vc": self.vc}
+                  "m": self.core.m, "r": self.core.r, "tr_c": self.core.tr, "tn": self.core.tn, "alpha": self.alpha,
+                  "cint_ratio": self.cint_ratio, "gain": self.gain, "vos": self.vos, "vc": self.vc,
+                  "leak": self.leak, "cu": self.cu}
         return {name: finite(value, f"the model parameter {name}") for name, value in values.items()}
 
 
 def run_model(parameters, temperature, cycles, model=MODEL):
     """The sel bit and the output before each transfer, from the compiled model."""
+    bits, outputs, _ = _simulate(parameters, temperature, cycles, model)
+    return bits, outputs
+
+
+def steered_states(parameters, temperature, decisions, model=MODEL):
+    """The output less vcm after each transfer, with sel taken from the decisions of another run."""
+    if not decisions or any(bit not in (0, 1) for bit in decisions):
+        raise MeasurementError("the decisions must be a list of 0 and 1")
+    bits, _, states = _simulate(parameters, temperature, len(decisions), model,
+                                ["+decisions=" + "".join(map(str, decisions))])
+    if bits != list(decisions):
+        raise MeasurementError("the model did not take the decisions it was given")
+    return states
+
+
+def _simulate(parameters, temperature, cycles, model, extra=()):
     model = Path(model)
     if not model.is_file():
         raise MeasurementError(f"{model} is missing; run make")
     arguments = parameters.arguments(temperature)
     command = ["vvp", "-n", str(model), *(f"+{name}={value:.12g}" for name, value in arguments.items()),
-               f"+cycles={cycles}"]
+               f"+cycles={cycles}", *extra]
     done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     if done.returncode != 0:
         raise MeasurementError(f"vvp stopped with exit code {done.returncode}: {done.stderr.strip()}")
@@ -50,26 +71,30 @@ def run_model(parameters, temperature, cycles, model=MODEL):
 
 
 def parse_transfers(text, cycles):
-    bits, outputs = [], []
+    """Bits and outputs before each transfer, and the output after each, from the model's lines."""
+    bits, outputs, states = [], [], []
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["error:"]:
             raise MeasurementError("the model stopped: " + line)
-        if words[:1] != ["transfer"]:
-            continue
-        if len(words) != 4 or words[2] not in ("0", "1"):
-            raise MeasurementError(f"unreadable model line '{line}'")
-        if int(words[1]) != len(bits):
-            raise MeasurementError(f"model transfer {words[1]} out of order")
-        bits.append(int(words[2]))
-        outputs.append(float(words[3]))
-    if len(bits) != cycles:
-        raise MeasurementError(f"the model gave {len(bits)} transfers, {cycles} asked")
-    return bits, outputs
+        if words[:1] == ["transfer"]:
+            if len(words) != 4 or words[2] not in ("0", "1"):
+                raise MeasurementError(f"unreadable model line '{line}'")
+            if int(words[1]) != len(bits):
+                raise MeasurementError(f"model transfer {words[1]} out of order")
+            bits.append(int(words[2]))
+            outputs.append(float(words[3]))
+        elif words[:1] == ["state"]:
+            if len(words) != 3 or int(words[1]) != len(states) or len(states) >= len(bits):
+                raise MeasurementError(f"unreadable or misplaced model line '{line}'")
+            states.append(float(words[2]))
+    if len(bits) != cycles or len(states) != cycles:
+        raise MeasurementError(f"the model gave {len(bits)} transfers and {len(states)} states, {cycles} asked")
+    return bits, outputs, states
 
 
 def describe(parameters):
     """name = value lines of every parameter, for a bench's log."""
     values = asdict(parameters)
     core = values.pop("core")
-    return {**{name: core[name] for name in ("vg0", "vbe_tr", "eta", "m", "r", "tr")}, **values}
+    return {**{name: core[name] for name in ("vg0", "vbe_tr", "eta", "m", "r", "tr", "tn")}, **values}

@@ -10,11 +10,12 @@ from pathlib import Path
 from .core_fit import fit_core
 from .model import ModelParameters
 from .powered import bench_body
-from .powerup import nodesets, power_up_body, run_powered, simulate
+from .powerup import nodesets, power_up_body, powered_state, run_powered, simulate
 from .waveform import MeasurementError, finite_rows, parse_values, read_wrdata
 
 SWEEP = [float(temperature) for temperature in range(0, 90, 5)]
 COMPARATOR_BENCH = Path("benches/comparator_offset.sp")
+LEAK_BENCH = Path("benches/summing_leak.sp")
 COMPARATOR_RETRY = 1e-17
 
 # Core, sampling front end and OTA in unity feedback
@@ -23,7 +24,7 @@ COMPARATOR_RETRY = 1e-17
 # ota_offset bench. Plates left floating stall the operating-point search.
 BLOCKS = """
 Xcore vdda 0 vbe dvbe vbp vcp ibias ptat_core
-Xfront vdda 0 vbp vbe dvbe inn out vcm vdda 0 vdda 0 0 vdda 0 vdda 0 vdda 0 vdda sc_frontend
+Xfront vdda 0 vbp vbe dvbe inn out vcm vdda vdda 0 0 0 0 vdda 0 sc_frontend
 Xota vdda 0 vbp vcp ibias vcm inn out ota
 Vdda vdda 0 {vdd}
 Vinject inn out dc 0 ac 1
@@ -89,7 +90,8 @@ class BlockRuns:
     and ΔVBE are read at the core's ports with the front end and the OTA
     attached, V_os as the OTA's output less vcm in unity feedback. gain is
     the OTA's open-loop gain at the corner's temperature, vc the
-    comparator's offset there.
+    comparator's offset there. leak is the mean current into the summing
+    node over a cycle there, in amperes, and cu the capacitance of C_u.
     """
 
     points: tuple
@@ -97,6 +99,8 @@ class BlockRuns:
     alpha: float
     cint_ratio: float
     vc: float
+    leak: float
+    cu: float
 
     def core(self):
         return fit_core([(temperature, vbe, dvbe) for temperature, vbe, dvbe, _ in self.points])
@@ -112,7 +116,7 @@ class BlockRuns:
     def parameters(self, temperature, core=None):
         """ModelParameters for a conversion at one temperature."""
         return ModelParameters(core or self.core(), self.alpha, self.cint_ratio, self.gain,
-                               self.offset(temperature), self.vc)
+                               self.offset(temperature), self.vc, self.leak, self.cu)
 
 
 # -----------------------------------------------------------------------------
@@ -238,6 +242,58 @@ def comparator_offset(corner):
     return parse_values(log, ["offset_mv"], "the comparator offset run")["offset_mv"] * 1e-3
 
 
+def swing_gain(corner, low, high, step=5e-3):
+    """Lowest open-loop gain of the OTA, in V/V, for outputs from low to high volts.
+
+    The integrator's state is set by vinject between the summing node and
+    the output, so the OTA sees its own input common mode and load while its
+    output moves. The gain between two points is the output's step over the
+    input error's, so the node voltages must be solved far below a
+    microvolt, and the first point, which may come from ngspice's transient
+    fallback, only starts the sweep.
+    """
+    if not high - low >= 2 * step:
+        raise MeasurementError(f"the output range {low:g} to {high:g} V is narrower than two steps")
+    voltages = powered_state(corner, BLOCKS)
+    vcm = voltages["v(vcm)"]
+    control = f"""
+.option reltol=1e-7 vntol=1e-12
+.control
+dc vinject {vcm - high - 2 * step:.6f} {vcm - low + step / 2:.6f} {step:g}
+let error_v = v(inn) - v(vcm)
+wrdata ota_swing.dat v(out) error_v
+.endc
+"""
+    simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
+    _, columns = read_wrdata(corner.folder / "ota_swing.dat", ["out", "error"])
+    points = list(zip(columns["out"], columns["error"]))[2:]
+    gains = []
+    for (out_before, error_before), (out_after, error_after) in zip(points, points[1:]):
+        if not low - step <= (out_before + out_after) / 2 <= high + step:
+            continue
+        if error_after == error_before:
+            raise MeasurementError(f"the input error does not move between {out_before:.4f} and {out_after:.4f} V")
+        gains.append((-(out_after - out_before) / (error_after - error_before), (out_before + out_after) / 2))
+    if len(gains) < 2:
+        raise MeasurementError("the sweep gave fewer than two gain points inside the output range")
+    return min(gains)
+
+
+def summing_leak(corner):
+    """Mean current into the summing node over a cycle, and C_u, from the leakage bench.
+
+    Phase 1 and phase 2 last half a cycle each. The two transfers of phase 2
+    leak alike within a few percent, so their mean stands for both.
+    """
+    lines = LEAK_BENCH.read_text().splitlines()[1:]
+    log = simulate(corner, "summing_leak", "\n".join(line for line in lines if line.strip().lower() != ".end"))
+    found = parse_values(log, ["phase1_pa", "dvbe_pa", "vbe_pa", "cu_ff"], "the leakage run")
+    if found["cu_ff"] <= 0:
+        raise MeasurementError(f"the leakage run gives C_u = {found['cu_ff']:g} fF")
+    leak = (found["phase1_pa"] + (found["dvbe_pa"] + found["vbe_pa"]) / 2) / 2
+    return leak * 1e-12, found["cu_ff"] * 1e-15
+
+
 def block_runs(corner):
     """BlockRuns at the corner and sample that signoff hands the command, and the powered-up voltages."""
     voltages, log = run_powered(corner, "gain", BLOCKS, GAIN, transient_op=True)
@@ -259,4 +315,5 @@ def block_runs(corner):
         if again := sweep_fault(rows, corner.temp, voltages["v(vbe)"], voltages["v(dvbe)"]):
             raise MeasurementError(f"the power-up runs are not the live core either: {again}")
     alpha, cint_ratio = capacitor_ratios(corner.netlist)
-    return BlockRuns(rows, gain, alpha, cint_ratio, comparator_offset(corner)), voltages
+    leak, cu = summing_leak(corner)
+    return BlockRuns(rows, gain, alpha, cint_ratio, comparator_offset(corner), leak, cu), voltages
