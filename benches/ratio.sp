@@ -32,7 +32,7 @@ xdut vdda 0 vbe dvbe vbp vcp ibias ptat_core
 * Copy with theta = 0
 * ------------------------------------------------------------------------------
 
-* ibias on the reference node returns all six Q4 collectors to the mirror
+* ibias on the reference node returns all eight Q4 collectors to the mirror
 xplain vdda 0 vbe0 dvbe0 vbp0 vcp0 vbp0 ptat_core
 
 * ------------------------------------------------------------------------------

@@ -24,15 +24,18 @@ XQA8 vbe vbe dvbe vssa npn13G2 Nx=1 selft=0
 * Qb, 1 unit at the full branch current
 XQB  cb vbe vssa vssa npn13G2 Nx=1 selft=0
 
-* Q4 reference share, 3 units
+* Q4, 8 units split 4 : 4, theta = 1/2. With four units a share, each share
+* lies symmetric about both axes through Qb in the array, which a share of
+* three cannot. Q4 then runs at I/4 a unit, still between the densities of
+* Qa and Qb.
 XQ4R1 vbp cb vssa vssa npn13G2 Nx=1 selft=0
 XQ4R2 vbp cb vssa vssa npn13G2 Nx=1 selft=0
 XQ4R3 vbp cb vssa vssa npn13G2 Nx=1 selft=0
-
-* Q4 diverted share, 3 units, theta = 1/2
+XQ4R4 vbp cb vssa vssa npn13G2 Nx=1 selft=0
 XQ4D1 ibias cb vssa vssa npn13G2 Nx=1 selft=0
 XQ4D2 ibias cb vssa vssa npn13G2 Nx=1 selft=0
 XQ4D3 ibias cb vssa vssa npn13G2 Nx=1 selft=0
+XQ4D4 ibias cb vssa vssa npn13G2 Nx=1 selft=0
 
 * VT ln 8 / 200 nA
 XR1 dvbe vssa vssa rppd w=0.5u l=130.5u b=3
@@ -47,17 +50,27 @@ XCCB cb vssa cap_cmim w=51.5u l=51.5u
 * Figures in this section and the next two are from the core in the ota_loop
 * circuit after a power-up transient (hand runs, schematic).
 
-* Three equal units, so M = b = 1. W/L = 1 at about 200 nA keeps them in
+* Three equal branches, so M = b = 1. W/L = 1 at about 200 nA keeps them in
 * moderate inversion (VSG - VT of 36 mV at tt), so VDSAT is about 0.12 V and
 * mirror plus cascode fit above B at ss_cold (0.14 + 0.27 V of 0.41 V).
 * The cascodes are the same units on one gate, so the three mirror drains sit
 * within 1.2 mV of each other at tt, though B and CB differ by 30 mV.
-XMPR nr  vbp vdda vdda sg13_lv_pmos w=1u l=1u
-XMCR vbp vcp nr   vdda sg13_lv_pmos w=1u l=1u
-XMPA na  vbp vdda vdda sg13_lv_pmos w=1u l=1u
-XMCA vbe vcp na   vdda sg13_lv_pmos w=1u l=1u
-XMPB nb  vbp vdda vdda sg13_lv_pmos w=1u l=1u
-XMCB cb  vcp nb   vdda sg13_lv_pmos w=1u l=1u
+* Each branch is two halves in parallel, placed about one centroid. A half of
+* 0.5/1.08 um carries within 1% of half a 1/1 um device at the same VSG at tt
+* (5% less at ss, 5% more at ff), so the copies in the OTA and front end keep
+* their currents.
+XMPR1 nr1 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMCR1 vbp vcp nr1  vdda sg13_lv_pmos w=0.5u l=1.08u
+XMPR2 nr2 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMCR2 vbp vcp nr2  vdda sg13_lv_pmos w=0.5u l=1.08u
+XMPA1 na1 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMCA1 vbe vcp na1  vdda sg13_lv_pmos w=0.5u l=1.08u
+XMPA2 na2 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMCA2 vbe vcp na2  vdda sg13_lv_pmos w=0.5u l=1.08u
+XMPB1 nb1 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMCB1 cb  vcp nb1  vdda sg13_lv_pmos w=0.5u l=1.08u
+XMPB2 nb2 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMCB2 cb  vcp nb2  vdda sg13_lv_pmos w=0.5u l=1.08u
 
 * ------------------------------------------------------------------------------
 * Cascode gate bias
@@ -84,10 +97,12 @@ XNC8 nc7 vdda vssa vssa sg13_lv_nmos w=0.15u l=40u
 * Start-up
 * ------------------------------------------------------------------------------
 
-* Sense copy, one unit of the mirror and its cascode, which offers the full
-* core current to the sense node.
-XMSS ns  vbp vdda vdda sg13_lv_pmos w=1u l=1u
-XMSC sense vcp ns vdda sg13_lv_pmos w=1u l=1u
+* Sense copy, one branch of the mirror and its cascode, in halves at the ends
+* of the mirror row, which offers the full core current to the sense node.
+XMSS1 nsc1  vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMSC1 sense vcp nsc1 vdda sg13_lv_pmos w=0.5u l=1.08u
+XMSS2 nsc2  vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
+XMSC2 sense vcp nsc2 vdda sg13_lv_pmos w=0.5u l=1.08u
 
 * Sense sink, the same chain as the cascode-bias sink. Its current is set by
 * vdda, not by the core: 75 nA at tt, 59 nA at ss_cold and 66 nA at ff_hot.

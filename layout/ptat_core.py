@@ -79,9 +79,24 @@ ARRAY_X = 8.0
 ARRAY_Y = 12.0
 PITCH_X = 7.2
 PITCH_Y = 8.0
+ARRAY_COLUMNS = 7
+
+# Substrate ties run in the gaps beside the first and last active columns,
+# which are widened for them, because the middle columns lie more than 20 um
+# from the ties at the edges (LU.b).
+TIE_GAP = 1.2
+TIE_AFTER = (0, ARRAY_COLUMNS - 2)
+
+
+def unit_x(column):
+    return ARRAY_X + column * PITCH_X + TIE_GAP * sum(column > gap for gap in TIE_AFTER)
+
+
+TIES_X = [1.6] + [unit_x(gap) + 3.8 for gap in TIE_AFTER] + [unit_x(ARRAY_COLUMNS - 1) + 3.7]
+EAST_TIE_X = TIES_X[-1]
 
 # vertical Metal4 spines between the array and the MOS devices
-SPINE_X0 = 42.5
+SPINE_X0 = EAST_TIE_X + 2.0
 SPINES = ["vssa", "vbe", "dvbe", "cb", "vbp", "ibias", "vcp", "vdda"]
 SPINE_Y = (2.0, 64.5)
 
@@ -105,15 +120,16 @@ def to_spine(net, x, y):
 # ------------------------------------------------------------------------------
 
 # Qb sits in the centre of Qa's eight units. Q4's reference (R) and diverted
-# (D) units take the rows above and below, mirrored about the centre column.
+# (D) units are mirrored about both axes through that centre, so each share of
+# four has its centroid there too.
 ARRAY = [
-    "- - - - -",
-    "- D R D -",
-    "- A A A -",
-    "- A B A -",
-    "- A A A -",
-    "- R D R -",
-    "- - - - -",
+    "- - - - - - -",
+    "- - D R D - -",
+    "- - A A A - -",
+    "- R A B A R -",
+    "- - A A A - -",
+    "- - D R D - -",
+    "- - - - - - -",
 ]
 
 # terminal nets (collector, base, emitter)
@@ -124,70 +140,89 @@ NETS = {
     "D": ("ibias", "cb", "vssa"),
 }
 
-# Metal3 tracks of each row, as offsets from the row centre
-TRACK = {"T1": 1.9, "T2": 2.6, "T3": 3.3, "B1": -1.9, "B2": -2.6}
+# Metal3 tracks above and below a row centre, taken in order by the nets of
+# that row
+TRACKS_UP = [1.9, 2.6, 3.3, 4.0]
+TRACKS_DOWN = [-1.9, -2.6, -3.3]
 
 
-def track_of(net, role, kind):
-    if role == "emitter":
-        return "T3" if net == "vssa" else "B2"
-    if role == "base":
-        return "B1"
-    return "T2" if kind in "BD" else "T1"
+def row_tracks(kinds):
+    """Track offset of each net above and below a row, by first use."""
+    up, down = {}, {}
+
+    def take(side, offsets, net):
+        if net not in side:
+            side[net] = offsets[len(side)]
+
+    for kind in kinds:
+        if kind == "-":
+            take(up, TRACKS_UP, "vssa")
+            continue
+        collector, base, emitter = NETS[kind]
+        take(up, TRACKS_UP, collector)
+        if emitter == "vssa":
+            take(up, TRACKS_UP, emitter)
+        else:
+            take(down, TRACKS_DOWN, emitter)
+        take(down, TRACKS_DOWN, base)
+    return up, down
 
 
 for row, line in enumerate(ARRAY):
     uy = ARRAY_Y + row * PITCH_Y
-    used = {}
+    kinds = line.split()
+    up, down = row_tracks(kinds)
+    first = {}
 
-    for column, kind in enumerate(line.split()):
-        ux = ARRAY_X + column * PITCH_X
+    for column, kind in enumerate(kinds):
+        ux = unit_x(column)
         device("npn13G2", ux, uy, Nx=1)
 
         if kind == "-":
             # dummy unit, every terminal at vssa
             box(METAL1, ux - 0.975, uy - 1.26, ux + 0.975, uy + 1.25)
-            vwire("Metal2", ux, uy + 0.7, uy + TRACK["T3"] + 0.2)
-            via(ux, uy + TRACK["T3"], "Metal2", "Metal3")
-            used.setdefault("T3", ("vssa", ux))
+            vwire("Metal2", ux, uy + 0.7, uy + up["vssa"] + 0.2)
+            via(ux, uy + up["vssa"], "Metal2", "Metal3")
+            first.setdefault(("vssa", up["vssa"]), ux)
             continue
 
         collector, base, emitter = NETS[kind]
 
         # collector, from the upper Metal1 strip
-        name = track_of(collector, "collector", kind)
+        y = up[collector]
         via(ux + 0.6, uy + 1.13, "Metal1", "Metal2")
-        vwire("Metal2", ux + 0.6, uy + 1.03, uy + TRACK[name] + 0.2)
-        via(ux + 0.6, uy + TRACK[name], "Metal2", "Metal3")
-        used.setdefault(name, (collector, ux))
+        vwire("Metal2", ux + 0.6, uy + 1.03, uy + y + 0.2)
+        via(ux + 0.6, uy + y, "Metal2", "Metal3")
+        first.setdefault((collector, y), ux)
 
         # base, from the lower Metal1 strip
-        name = track_of(base, "base", kind)
+        y = down[base]
         via(ux - 0.6, uy - 1.14, "Metal1", "Metal2")
-        vwire("Metal2", ux - 0.6, uy - 1.04, uy + TRACK[name] - 0.2)
-        via(ux - 0.6, uy + TRACK[name], "Metal2", "Metal3")
-        used.setdefault(name, (base, ux))
+        vwire("Metal2", ux - 0.6, uy + y - 0.2, uy - 1.04)
+        via(ux - 0.6, uy + y, "Metal2", "Metal3")
+        first.setdefault((base, y), ux)
 
         # emitter, from the Metal2 plate
-        name = track_of(emitter, "emitter", kind)
-        if TRACK[name] > 0:
-            vwire("Metal2", ux, uy + 0.7, uy + TRACK[name] + 0.2)
+        if emitter == "vssa":
+            y = up[emitter]
+            vwire("Metal2", ux, uy + 0.7, uy + y + 0.2)
         else:
-            vwire("Metal2", ux, uy + TRACK[name] - 0.2, uy - 0.7)
-        via(ux, uy + TRACK[name], "Metal2", "Metal3")
-        used.setdefault(name, (emitter, ux))
+            y = down[emitter]
+            vwire("Metal2", ux, uy + y - 0.2, uy - 0.7)
+        via(ux, uy + y, "Metal2", "Metal3")
+        first.setdefault((emitter, y), ux)
 
-    for name, (net, first) in used.items():
-        y = uy + TRACK[name]
-        start = 1.99 if net == "vssa" else first - 1.0
+    for (net, offset), x in first.items():
+        y = uy + offset
+        start = 1.99 if net == "vssa" else x - 1.0
         hwire("Metal3", start, spine(net), y)
         via(spine(net), y, "Metal3", "Metal4")
         if net == "vssa":
-            via(1.99, y, "Metal1", "Metal3")
-            via(40.89, y, "Metal1", "Metal3")
+            for tie in TIES_X:
+                via(tie + 0.39, y, "Metal1", "Metal3")
 
-# substrate ties beside the array
-for x in (1.6, 40.5):
+# substrate ties beside and inside the array
+for x in TIES_X:
     device("ptap1", x, 7.5, w="0.78u", l="56u")
 
 
@@ -207,7 +242,7 @@ to_spine("vssa", 3.70, 2.71)
 # MOS devices
 # ------------------------------------------------------------------------------
 
-MOS_X = 52.5
+MOS_X = SPINE_X0 + 10.0
 
 # NMOS stacks, rows from the top, each row one 0.15u/40u device in series
 STACK_PITCH = 1.3
@@ -220,7 +255,7 @@ TRACKS_Y = {"sense": 34.6, "vcp": 35.3, "vbe": 36.0, "cb": 36.7, "vbp": 37.4}
 CASCODE_Y = 39.6
 MIRROR_Y = 42.6
 VDDA_BUS_Y = 45.3
-COLUMN_PITCH = 2.8
+COLUMN_PITCH = 2.6
 
 
 def nmos_stack(base_y, drain_net, riser_x):
@@ -264,59 +299,80 @@ for y in (8.0, 20.3, 32.7):
 box(METAL1, MOS_X + 41.3, 8.09, MOS_X + 41.6, 33.39)
 
 
-# Mirror and cascode columns. The mirror devices of B and A flank the
-# reference, and a dummy closes each end of both rows.
-COLUMNS = [None, "vbe", "vbp", "cb", "sense", None]
+# Mirror and cascode columns. Every branch is two halves placed about the
+# centre of the row, so the reference and the outputs into B and CB share one
+# centroid. The start-up copy takes the ends, and a dummy closes each row.
+COLUMNS = [None, "sense", "vbe", "cb", "vbp", "vbp", "cb", "vbe", "sense", None]
+
+UNIT_W = 0.5
+UNIT_L = 1.08
+GATE_X = 0.34 + UNIT_L / 2
+DRAIN_X = 0.45 + UNIT_L
+
+
+def column_x(column):
+    return MOS_X + column * COLUMN_PITCH
+
+
+def gap_x(column):
+    # middle of the gap to the right of a column
+    return column_x(column) + (DRAIN_X + 0.16 + COLUMN_PITCH + 0.07) / 2
+
 
 for column, net in enumerate(COLUMNS):
-    x = MOS_X + column * COLUMN_PITCH
-    device("pmos", x, MIRROR_Y, w="1u", l="1u")
-    device("pmos", x, CASCODE_Y, w="1u", l="1u")
+    x = column_x(column)
+    device("pmos", x, MIRROR_Y, w=f"{UNIT_W}u", l=f"{UNIT_L}u")
+    device("pmos", x, CASCODE_Y, w=f"{UNIT_W}u", l=f"{UNIT_L}u")
 
     # gate contacts, above the mirror row and below the cascode row
-    box(GATPOLY, x + 0.59, MIRROR_Y + 1.18, x + 1.09, MIRROR_Y + 1.75)
-    box(CONT, x + 0.76, MIRROR_Y + 1.45, x + 0.92, MIRROR_Y + 1.61)
-    box(GATPOLY, x + 0.59, CASCODE_Y - 0.75, x + 1.09, CASCODE_Y - 0.18)
-    box(CONT, x + 0.76, CASCODE_Y - 0.61, x + 0.92, CASCODE_Y - 0.45)
+    box(GATPOLY, x + GATE_X - 0.25, MIRROR_Y + UNIT_W + 0.18, x + GATE_X + 0.25, MIRROR_Y + UNIT_W + 0.75)
+    box(CONT, x + GATE_X - 0.08, MIRROR_Y + UNIT_W + 0.45, x + GATE_X + 0.08, MIRROR_Y + UNIT_W + 0.61)
+    box(GATPOLY, x + GATE_X - 0.25, CASCODE_Y - 0.75, x + GATE_X + 0.25, CASCODE_Y - 0.18)
+    box(CONT, x + GATE_X - 0.08, CASCODE_Y - 0.61, x + GATE_X + 0.08, CASCODE_Y - 0.45)
 
     # mirror drain to cascode source
-    box(METAL1, x + 1.45, CASCODE_Y + 0.9, x + 1.61, MIRROR_Y + 0.1)
+    box(METAL1, x + DRAIN_X, CASCODE_Y + UNIT_W - 0.1, x + DRAIN_X + 0.16, MIRROR_Y + 0.1)
 
     # dummies, every terminal at vdda
     if net is None:
-        box(METAL1, x + 0.07, MIRROR_Y + 0.9, x + 1.61, MIRROR_Y + 1.75)
-        box(METAL1, x + 0.07, CASCODE_Y - 0.75, x + 1.61, CASCODE_Y + 0.1)
-        via(x + 0.84, MIRROR_Y + 1.5, "Metal1", "Metal2")
-        vwire("Metal2", x + 0.84, MIRROR_Y + 1.4, VDDA_BUS_Y + 0.2)
+        box(METAL1, x + 0.07, MIRROR_Y + UNIT_W - 0.1, x + DRAIN_X + 0.16, MIRROR_Y + UNIT_W + 0.75)
+        box(METAL1, x + 0.07, CASCODE_Y - 0.75, x + DRAIN_X + 0.16, CASCODE_Y + 0.1)
+        via(x + GATE_X, MIRROR_Y + UNIT_W + 0.5, "Metal1", "Metal2")
+        vwire("Metal2", x + GATE_X, MIRROR_Y + UNIT_W + 0.4, VDDA_BUS_Y + 0.2)
         continue
 
-    box(METAL1, x + 0.69, MIRROR_Y + 1.38, x + 0.99, MIRROR_Y + 1.68)
-    box(METAL1, x + 0.69, CASCODE_Y - 0.68, x + 0.99, CASCODE_Y - 0.38)
+    box(METAL1, x + GATE_X - 0.15, MIRROR_Y + UNIT_W + 0.38, x + GATE_X + 0.15, MIRROR_Y + UNIT_W + 0.68)
+    box(METAL1, x + GATE_X - 0.15, CASCODE_Y - 0.68, x + GATE_X + 0.15, CASCODE_Y - 0.38)
 
-    via(x + 0.15, MIRROR_Y + 0.5, "Metal1", "Metal2")
-    vwire("Metal2", x + 0.15, MIRROR_Y + 0.4, VDDA_BUS_Y + 0.2)
+    via(x + 0.15, MIRROR_Y + UNIT_W / 2, "Metal1", "Metal2")
+    vwire("Metal2", x + 0.15, MIRROR_Y + UNIT_W / 2 - 0.1, VDDA_BUS_Y + 0.2)
 
-    via(x + 0.15, CASCODE_Y + 0.5, "Metal1", "Metal2")
-    vwire("Metal2", x + 0.15, TRACKS_Y[net] - 0.2, CASCODE_Y + 0.6)
+    via(x + 0.15, CASCODE_Y + UNIT_W / 2, "Metal1", "Metal2")
+    vwire("Metal2", x + 0.15, TRACKS_Y[net] - 0.2, CASCODE_Y + UNIT_W / 2 + 0.1)
     via(x + 0.15, TRACKS_Y[net], "Metal2", "Metal3")
 
-first = MOS_X + COLUMN_PITCH
-last = MOS_X + 4 * COLUMN_PITCH
+first = column_x(1)
+last = column_x(len(COLUMNS) - 2)
 
 # gate straps
-box(METAL1, first + 0.69, MIRROR_Y + 1.38, last + 0.99, MIRROR_Y + 1.68)
-box(METAL1, first + 0.69, CASCODE_Y - 0.68, last + 0.99, CASCODE_Y - 0.38)
+box(METAL1, first + GATE_X - 0.15, MIRROR_Y + UNIT_W + 0.38, last + GATE_X + 0.15, MIRROR_Y + UNIT_W + 0.68)
+box(METAL1, first + GATE_X - 0.15, CASCODE_Y - 0.68, last + GATE_X + 0.15, CASCODE_Y - 0.38)
 
-via(first + 2.4, MIRROR_Y + 1.53, "Metal1", "Metal2")
-vwire("Metal2", first + 2.4, TRACKS_Y["vbp"] - 0.2, MIRROR_Y + 1.63)
-via(first + 2.4, TRACKS_Y["vbp"], "Metal2", "Metal3")
+# mirror gates down to vbp between the reference halves
+x = gap_x(4)
+via(x, MIRROR_Y + UNIT_W + 0.53, "Metal1", "Metal2")
+vwire("Metal2", x, TRACKS_Y["vbp"] - 0.2, MIRROR_Y + UNIT_W + 0.63)
+via(x, TRACKS_Y["vbp"], "Metal2", "Metal3")
 
-via(last - 0.4, CASCODE_Y - 0.53, "Metal1", "Metal2")
-vwire("Metal2", last - 0.4, TRACKS_Y["vcp"] - 0.2, CASCODE_Y - 0.43)
-via(last - 0.4, TRACKS_Y["vcp"], "Metal2", "Metal3")
+# cascode gates down to vcp, one gap to the right
+x = gap_x(5)
+via(x, CASCODE_Y - 0.53, "Metal1", "Metal2")
+vwire("Metal2", x, TRACKS_Y["vcp"] - 0.2, CASCODE_Y - 0.43)
+via(x, TRACKS_Y["vcp"], "Metal2", "Metal3")
 
 # cascode bias diode, gate contact above and tied to its drain
-x = MOS_X + 17.5
+DIODE_X = MOS_X + 26.3
+x = DIODE_X
 device("pmos", x, MIRROR_Y, w="0.15u", l="6u")
 box(GATPOLY, x + 3.1, MIRROR_Y + 0.405, x + 3.6, MIRROR_Y + 0.95)
 box(CONT, x + 3.27, MIRROR_Y + 0.65, x + 3.43, MIRROR_Y + 0.81)
@@ -330,7 +386,8 @@ via(x + 0.15, MIRROR_Y + 0.15, "Metal1", "Metal2")
 vwire("Metal2", x + 0.15, MIRROR_Y + 0.05, VDDA_BUS_Y + 0.2)
 
 # start-up injector, gate contact below
-x = MOS_X + 26.5
+INJECTOR_X = MOS_X + 34.3
+x = INJECTOR_X
 device("pmos", x, MIRROR_Y, w="0.15u", l="8u")
 box(GATPOLY, x + 4.1, MIRROR_Y - 0.65, x + 4.6, MIRROR_Y - 0.105)
 box(CONT, x + 4.27, MIRROR_Y - 0.51, x + 4.43, MIRROR_Y - 0.35)
@@ -347,18 +404,19 @@ via(x + 0.15, MIRROR_Y + 0.15, "Metal1", "Metal2")
 vwire("Metal2", x + 0.15, MIRROR_Y + 0.05, VDDA_BUS_Y + 0.2)
 
 # well ties under the supply bus
+WELL_END = INJECTOR_X + 9.4
 for x in (MOS_X + 2.0, MOS_X + 17.0, MOS_X + 32.0):
     device("ntap1", x, VDDA_BUS_Y - 0.5, w="1u", l="1u")
     via(x + 0.5, VDDA_BUS_Y, "Metal1", "Metal2")
-box(NWELL, MOS_X - 0.8, CASCODE_Y - 1.3, MOS_X + 36.2, VDDA_BUS_Y + 1.0)
-hwire("Metal2", MOS_X - 0.8, MOS_X + 36.0, VDDA_BUS_Y)
+box(NWELL, MOS_X - 0.8, CASCODE_Y - 1.3, WELL_END, VDDA_BUS_Y + 1.0)
+hwire("Metal2", MOS_X - 0.8, WELL_END - 0.2, VDDA_BUS_Y)
 via(MOS_X - 0.5, VDDA_BUS_Y, "Metal2", "Metal5")
 hwire("Metal5", spine("vdda"), MOS_X - 0.5, VDDA_BUS_Y)
 via(spine("vdda"), VDDA_BUS_Y, "Metal4", "Metal5")
 
 # tracks out to the spines
-ENDS = {"sense": MOS_X + 31.0, "vcp": MOS_X + 22.6, "vbe": first + 0.45,
-        "cb": MOS_X + 35.2, "vbp": first + 3.25}
+ENDS = {"sense": INJECTOR_X + 4.65, "vcp": DIODE_X + 5.3, "vbe": column_x(7) + 0.45,
+        "cb": INJECTOR_X + 8.89, "vbp": column_x(5) + 0.45}
 hwire("Metal3", MOS_X - 2.1, ENDS["sense"], TRACKS_Y["sense"])
 for net in ("vcp", "vbe", "cb", "vbp"):
     hwire("Metal3", MOS_X - 2.3, ENDS[net], TRACKS_Y[net])
@@ -371,7 +429,7 @@ for net in ("vcp", "vbe", "cb", "vbp"):
 # Capacitor
 # ------------------------------------------------------------------------------
 
-CAP_X = 96.5
+CAP_X = MOS_X + 45.0
 CAP_Y = 10.0
 device("cmim", CAP_X, CAP_Y, w="51.5u", l="51.5u")
 
@@ -392,6 +450,10 @@ via(spine("vssa"), 8.39, "Metal4", "Metal5")
 
 for net in ("vdda", "vssa", "vbe", "dvbe", "vbp", "vcp", "ibias"):
     label(net, spine(net), SPINE_Y[1] - 0.5)
+
+# CB is no port, but its label keeps the net's name, and Qb's, in an
+# extraction that does not match, so the benches can still probe the core.
+label("cb", spine("cb"), SPINE_Y[1] - 0.5)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
