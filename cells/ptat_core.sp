@@ -48,17 +48,20 @@ XCCB cb vssa cap_cmim w=51.5u l=51.5u
 * ------------------------------------------------------------------------------
 
 * Figures in this section and the next two are from the core in the ota_loop
-* circuit after a power-up transient (hand runs, schematic).
+* circuit after a power-up transient (hand runs, schematic), with the mirror
+* and the sense copy still single 1/1 um devices, except the halves' currents.
 
 * Three equal branches, so M = b = 1. W/L = 1 at about 200 nA keeps them in
 * moderate inversion (VSG - VT of 36 mV at tt), so VDSAT is about 0.12 V and
 * mirror plus cascode fit above B at ss_cold (0.14 + 0.27 V of 0.41 V).
 * The cascodes are the same units on one gate, so the three mirror drains sit
 * within 1.2 mV of each other at tt, though B and CB differ by 30 mV.
-* Each branch is two halves in parallel, placed about one centroid. A half of
-* 0.5/1.08 um carries within 1% of half a 1/1 um device at the same VSG at tt
-* (5% less at ss, 5% more at ff), so the copies in the OTA and front end keep
-* their currents.
+* Each branch is two halves in parallel, placed about one centroid. Narrow
+* halves carry more than half a 1/1 um device at the same VSG, so their L is
+* 1.08 um: at the core current and 0.15 V VDS a pair carries 1.6% more at tt,
+* 4.0% less at ss_cold and 8.2% more at ff_hot. The copies in the OTA and the
+* front end, sized against the 1/1 um device, move the other way (about
+* -1.5%, +4.2% and -7.6%).
 XMPR1 nr1 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
 XMCR1 vbp vcp nr1  vdda sg13_lv_pmos w=0.5u l=1.08u
 XMPR2 nr2 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u

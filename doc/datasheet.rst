@@ -328,7 +328,7 @@ Power is specified at tt, 1.2 V and 27 °C, and is given in the following table 
 8. Area
 =======
 
-The drawn PTAT core measures 147.0 µm by 62.5 µm, or 9189 µm², with no DRC error and a matched LVS in the sign-off of the core's own configuration ("Wastherm PTAT core", Section 6.4). The controller takes 3756 µm² of standard cells at 35 % utilization in the stock OpenROAD flow. The OTA, front end, comparator and clock generator are not drawn yet, so the area of the whole IP is not given.
+The drawn PTAT core measures 164.8 µm by 62.5 µm, or 10302 µm², with no DRC error and a matched LVS in the sign-off of the core's own configuration of 2026-12-26 ("Wastherm PTAT core", Section 6.4). The controller takes 3756 µm² of standard cells at 35 % utilization in the stock OpenROAD flow. The OTA, front end, comparator and clock generator are not drawn yet, so the area of the whole IP is not given.
 
 9. Limitations
 ==============

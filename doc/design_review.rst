@@ -7,7 +7,7 @@ Wastherm design review record
 
 The plan was reviewed before design work, against the specification and the locked limits, and the first landing was reviewed again (Section 2). Each finding below was worked as a concrete failing case at the corner where it bites. The plan was fixed as the table states, and no limit was eased. The covering bench or test is the one that shows the fix holding in this tree.
 
-The findings, their severity, fix and coverage are listed in the following table: R1 to R10 from the review of the plan, R11 to R16 from the review of the first landing.
+The findings, their severity, fix and coverage are listed in the following table: R1 to R10 from the review of the plan, R11 to R16 from the review of the first landing, and R22 from the review of the signed-off design (Section 3).
 
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | #   | Failing case                                 | Severity | Fix                                          | Covered by                                   |
@@ -104,8 +104,21 @@ The findings, their severity, fix and coverage are listed in the following table
 |     | edge                                         |          | build). Failure note "Co-simulated           |                                              |
 |     |                                              |          | controller counts each clk edge twice"       |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R22 | Q4's reference and diverted units have       | minor    | Q4 as eight units split 4 : 4, each share    | Reading layout/ptat_core.py; ratio, beta,    |
+|     | centroids 1.33 rows (10.7 µm) apart, and the |          | symmetric about both axes through Qb in a 7  | core_loop, supply and startup benches on the |
+|     | mirror outputs into B and CB flank the       |          | by 7 array; every mirror branch, and the     | extracted core at tt, ss_cold and ff_hot;    |
+|     | reference 2.8 µm to either side, so a        |          | start-up copy, as two 0.5 µm by 1.08 µm      | signoff run of the core's own configuration  |
+|     | vertical gradient moves θ and a horizontal   |          | halves about the centre of the row; two more | (DRC, LVS, LU.b)                             |
+|     | one M                                        |          | substrate ties in widened column gaps for    |                                              |
+|     |                                              |          | LU.b                                         |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 
 2. Review of the first landing
 ==============================
 
 The first landing, the whole sensor as first-cut transistors, was read as a design review: every cell, bench and measurement module, the sign-off configuration and the open list, and the waveforms of a 40-cycle conversion at tt and 27 °C. The loop worked as planned. Its findings are R11 to R16 of the table in Section 1.
+
+3. Review of the signed-off design
+==================================
+
+**R22.** Failing case: in the bipolar array Q4's reference units sat at rows 1, 5 and 5 and its diverted units at rows 1, 1 and 5 of the six-unit layout, so the two centroids lay 1.33 rows (10.7 µm) apart, and a vertical gradient of β or IS moved θ. The mirror's outputs into B and CB flanked the reference PMOS at 2.8 µm on either side instead of sharing its centroid, so M saw the gradient across 5.6 µm. The two-point trim removes both as slope, but a one-point trim would not. Severity: minor. Fix: Q4 is eight units split 4 : 4, which keeps θ = 1/2. The reference units lie on the two axes through Qb and the diverted units on the diagonals of the Q4 rows, so each share is symmetric about both axes and shares its centroid with Qa and Qb in a 7 by 7 array. Every mirror branch, and the start-up's current copy, is two halves of 0.5 µm by 1.08 µm, placed about the centre of the mirror row in the order S, A, B, R, R, B, A, S, so the reference and both outputs share one centroid. The wider array put its middle columns more than 20 µm from the edge ties, so two more ties run in widened column gaps (failure note "Middle array columns out of reach of a tie"). Covered by: reading layout/ptat_core.py, and the ratio, beta, core_loop, supply and startup benches on the extracted core at tt, ss_cold and ff_hot (signoff sim of 2026-12-26): ratio error at most 0.034 %, improvement 115.4 at tt and 27 °C, θ from 0.489 to 0.535 against the drawn 0.5, phase margin at least 58.5°, settling within 18.9 µs. The core's own configuration ends SIGNOFF PASS (DRC, LVS, LU.b, wide-metal and the planted mirror-gate fault), at 10302 µm² against 9189 µm² before.

@@ -7,7 +7,7 @@ Wastherm PTAT core
 
 The core is a ΔVBE/R cell built from npn13G2 units, with split-collector base-current compensation drawn in a flat form. Qa (eight units) is diode-connected at node B with its emitters at node E1, and the rppd resistor R runs from E1 to ground. Qb (one unit) shares the base node B, has its emitter at ground and its collector at node CB. Qb therefore runs at eight times the current density of Qa, and V(E1) = VBE_b − VBE_a is close to (kT/q)·ln 8 whatever the value of R. The core delivers vbe = V(B) and dvbe = V(E1).
 
-The split-collector principle is that of "Current Mirror Circuit with Accurate Mirror Gain for Low β Transistors" (Chen, Whiteside and Geiger), Section 3. The form given there stacks a helper VBE on the input transistor, which does not fit together with a PMOS cascode under 1.08 V at ss and 0 °C. Here the helper is Q4, a six-unit transistor with its base at CB and its emitters at ground. Three of its collectors (the reference share) feed the PMOS mirror, and three (the diverted share, θ = 1/2) leave the core at ibias as the PTAT sink of the OTA's bias. The mirror returns equal currents into B and CB, so the loop holds IC_b at the value that makes the drop across R equal ΔVBE, about 200 nA at tt.
+The split-collector principle is that of "Current Mirror Circuit with Accurate Mirror Gain for Low β Transistors" (Chen, Whiteside and Geiger), Section 3. The form given there stacks a helper VBE on the input transistor, which does not fit together with a PMOS cascode under 1.08 V at ss and 0 °C. Here the helper is Q4, an eight-unit transistor with its base at CB and its emitters at ground. Four of its collectors (the reference share) feed the PMOS mirror, and four (the diverted share, θ = 1/2) leave the core at ibias as the PTAT sink of the OTA's bias. The mirror returns equal currents into B and CB, so the loop holds IC_b at the value that makes the drop across R equal ΔVBE, about 200 nA at tt.
 
 The ports are listed in the following table.
 
@@ -41,9 +41,9 @@ The devices of the core are listed in the following table. Every bipolar device 
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
 | Qb                 | XQB               | 1 unit                                 | collector CB, base B, emitter vssa        |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
-| Q4 reference share | XQ4R1 to XQ4R3    | 3 units                                | collectors at vbp, bases at CB            |
+| Q4 reference share | XQ4R1 to XQ4R4    | 4 units                                | collectors at vbp, bases at CB            |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
-| Q4 diverted share  | XQ4D1 to XQ4D3    | 3 units                                | collectors at ibias, bases at CB          |
+| Q4 diverted share  | XQ4D1 to XQ4D4    | 4 units                                | collectors at ibias, bases at CB          |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
 | R                  | XR1               | rppd, 0.5 µm by 130.5 µm, 3 bends,     | E1 to vssa                                |
 |                    |                   | about 270 kΩ                           |                                           |
@@ -51,16 +51,21 @@ The devices of the core are listed in the following table. Every bipolar device 
 | C_CB               | XCCB              | cap_cmim, 51.5 µm by 51.5 µm, about    | CB to vssa, dominant pole of the loop     |
 |                    |                   | 4 pF                                   |                                           |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
-| Mirror             | XMPR, XMPA, XMPB  | sg13_lv_pmos, 1 µm by 1 µm each        | reference, output into B, output into CB  |
+| Mirror             | XMPR1, XMPR2,     | sg13_lv_pmos, two halves of 0.5 µm by  | reference, output into B, output into CB  |
+|                    | XMPA1, XMPA2,     | 1.08 µm in each branch                 |                                           |
+|                    | XMPB1, XMPB2      |                                        |                                           |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
-| Mirror cascodes    | XMCR, XMCA, XMCB  | sg13_lv_pmos, 1 µm by 1 µm each        | gates at vcp                              |
+| Mirror cascodes    | XMCR1, XMCR2,     | sg13_lv_pmos, 0.5 µm by 1.08 µm each,  | gates at vcp                              |
+|                    | XMCA1, XMCA2,     | one above each mirror half             |                                           |
+|                    | XMCB1, XMCB2      |                                        |                                           |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
 | Cascode bias       | XMDC              | sg13_lv_pmos, 0.15 µm by 6 µm, diode   | sets vcp one VSG below vdda               |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
 | Cascode bias sink  | XNC1 to XNC8      | sg13_lv_nmos, 0.15 µm by 40 µm, gates  | long-channel current into XMDC            |
 |                    |                   | at vdda, in series                     |                                           |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
-| Current copy       | XMSS, XMSC        | sg13_lv_pmos, 1 µm by 1 µm each        | copy of the mirror current into sense     |
+| Current copy       | XMSS1, XMSS2,     | sg13_lv_pmos, halves of 0.5 µm by 1.08 | copy of the mirror current into sense     |
+|                    | XMSC1, XMSC2      | µm, as in the mirror                   |                                           |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
 | Sense sink         | XNS1 to XNS8      | sg13_lv_nmos, 0.15 µm by 40 µm, gates  | long NMOS sink well below I, from sense   |
 |                    |                   | at vdda, in series                     |                                           |
@@ -68,7 +73,7 @@ The devices of the core are listed in the following table. Every bipolar device 
 | Injector           | XMSI              | sg13_lv_pmos, 0.15 µm by 8 µm          | vdda into CB, gate at sense               |
 +--------------------+-------------------+----------------------------------------+-------------------------------------------+
 
-The mirror ratio M = I_A / I_B and the reference gain b = I_B / I_ref are both 1, because all three mirror branches use the same device. The six-unit choice for Q4 and its 3 : 3 split are set in Section 3.
+The mirror ratio M = I_A / I_B and the reference gain b = I_B / I_ref are both 1, because all three mirror branches use the same devices. Each branch is two halves in parallel, so that the three branches can share one centroid (Section 6.2). Narrow devices carry more current for their width, so the halves are 1.08 µm long. At the core's current and a drain-source voltage of 0.15 V, two halves carry 1.6 % more than a 1 µm by 1 µm device at the same gate voltage at tt, 4.0 % less at ss_cold and 8.2 % more at ff_hot (hand runs of single devices, schematic). The bias copies in the OTA and the front end were sized against the 1 µm device, so their currents move the other way, by about 1.5 % and 7.6 % lower at tt and ff_hot and 4.2 % higher at ss_cold, assuming they scale as the 1 µm device does. The eight-unit choice for Q4 and its 4 : 4 split are set in Section 3.
 
 1.2 Start-up
 ------------
@@ -78,12 +83,12 @@ At power-up no current flows in the mirror, so the sense sink holds sense low an
 1.3 Compensation
 ----------------
 
-C_CB sets the dominant pole of the core loop. The loop crosses over near ln 8·(1 − θ)·g_m4 / (2π·C_CB), where g_m4 is the transconductance of all six Q4 units. The ΔVBE sampling capacitor on E1 adds a pole whose ratio to the crossover is (ln 8)²·C_E1/C_CB. With C_E1 of about 0.22 pF (α·C_u) and C_CB of about 4 pF this ratio is about 0.24, below 1/3 at every corner and temperature because it holds no process or bias term.
+C_CB sets the dominant pole of the core loop. The loop crosses over near ln 8·(1 − θ)·g_m4 / (2π·C_CB), where g_m4 is the transconductance of all eight Q4 units. The ΔVBE sampling capacitor on E1 adds a pole whose ratio to the crossover is (ln 8)²·C_E1/C_CB. With C_E1 of about 0.22 pF (α·C_u) and C_CB of about 4 pF this ratio is about 0.24, below 1/3 at every corner and temperature because it holds no process or bias term.
 
 2. Split factor
 ===============
 
-The split factor θ that makes IC_a / IC_b equal M follows from the base currents at nodes B and CB. The reference current is the reference share of Q4, I_ref = (1 − θ)·IC_4, where IC_4 is the collector current of all six units. The mirror delivers I_B = b·I_ref into CB and I_A = M·I_B into B. Each device's base current is its collector current over its own β.
+The split factor θ that makes IC_a / IC_b equal M follows from the base currents at nodes B and CB. The reference current is the reference share of Q4, I_ref = (1 − θ)·IC_4, where IC_4 is the collector current of all eight units. The mirror delivers I_B = b·I_ref into CB and I_A = M·I_B into B. Each device's base current is its collector current over its own β.
 
 Node B carries the collectors of Qa and the bases of Qa and Qb, so
 
@@ -114,73 +119,73 @@ For equal β and M = b = 1 this reduces to θ = 1/2 − 1/β. A split of exactly
 3. Unit count and split
 =======================
 
-β falls at low current, so each β in the equation of Section 2 is taken at the device's own current density. Qa runs at I/8 per unit and Qb at I per unit. Q4 carries 2·I in six units, or I/3 per unit, which lies between the two. At tt and ss_cold 1/β_4 lies close to the mean of 1/β_a and 1/β_b, so θ lies close to 1/2 although β itself changes by a factor of two across the corners. The collector of Qb sits at VBE of Q4, which holds it near the collector-emitter voltage of Qa and keeps the Early error small.
+β falls at low current, so each β in the equation of Section 2 is taken at the device's own current density. Qa runs at I/8 per unit and Qb at I per unit. Q4 carries 2·I in eight units, or I/4 per unit, which lies between the two. At tt and ss_cold 1/β_4 lies close to the mean of 1/β_a and 1/β_b, so θ lies close to 1/2 although β itself changes by a factor of two across the corners. The collector of Qb sits at VBE of Q4, which holds it near the collector-emitter voltage of Qa and keeps the Early error small.
 
-The gains at the operating point and the split from the equation of Section 2 are given in the following table. Each row comes from the beta bench of the CI sign-off run of 2026-12-25 ("signoff run signoff/wastherm.toml") on the extracted core, at the corner's own supply and temperature. The schematic gives the same figures to the digits shown.
+The gains at the operating point and the split from the equation of Section 2 are given in the following table. Each row comes from the beta bench on the extracted core of Section 6, at the corner's own supply and temperature, in the runs of ``signoff sim signoff/wastherm.toml ratio beta core_loop supply startup --corner CORNER``, run one corner at a time on 2026-12-26.
 
 +---------+-------------+--------+--------+--------+---------+
 | Corner  | Temperature | β_a    | β_b    | β_4    | θ       |
 +=========+=============+========+========+========+=========+
-| tt      | 27 °C       | 528.42 | 620.08 | 576.11 | 0.50306 |
+| tt      | 27 °C       | 528.41 | 620.04 | 563.29 | 0.49176 |
 +---------+-------------+--------+--------+--------+---------+
-| ss_cold | 0 °C        | 367.56 | 425.53 | 396.33 | 0.49987 |
+| ss_cold | 0 °C        | 367.56 | 425.51 | 388.22 | 0.48944 |
 +---------+-------------+--------+--------+--------+---------+
-| ff_hot  | 85 °C       | 710.97 | 850.07 | 846.56 | 0.54148 |
+| ff_hot  | 85 °C       | 710.97 | 849.84 | 834.15 | 0.53472 |
 +---------+-------------+--------+--------+--------+---------+
 
-The exact split lies between 0.500 and 0.542. Six units allow steps of 1/6, and the nearest step is the 3 : 3 split of θ = 1/2, which lies within 0.045 of the exact value at every corner. At ff_hot and 85 °C β_4 comes close to β_b, which moves θ up and leaves the least margin to the 0.55 bound of the core_split row.
+The exact split lies between 0.489 and 0.535. Eight units allow steps of 1/8, and the nearest step is the 4 : 4 split of θ = 1/2, which lies within 0.035 of the exact value at every corner. Four units a share also let each share lie symmetric about both axes through Qb (Section 6.2). A share of three can have its centroid there, but it cannot be symmetric about both axes, because the centre unit is Qb. At ff_hot and 85 °C β_4 comes close to β_b, which moves θ up and leaves the least margin to the 0.55 bound of the core_split row.
 
 4. Performance
 ==============
 
-Every figure in this section comes from the extracted core (the layout of Section 6, capacitance only), in the CI sign-off run of 2026-12-25 ("signoff run signoff/wastherm.toml"), which judges the ratio, supply and start-up rows on it. The schematic runs of the first landing gave figures within 0.001 % of ratio error, 0.2 µs of settling and 2.7° of phase margin of these; the core_loop bench has since also taken the OTA's tail device at its drawn size.
+Every figure in this section comes from the extracted core (the layout of Section 6, capacitance only), in the runs of ``signoff sim signoff/wastherm.toml ratio beta core_loop supply startup --corner CORNER``, run one corner at a time on 2026-12-26, which hold the ratio, supply, start-up, split and loop rows of the sensor's configuration on it.
 
 4.1 Collector-current ratio
 ---------------------------
 
-The ratio error against M = 1, with θ = 1/2 and with a copy of the core at θ = 0, is given in the following table. Each corner comes from the ratio bench of that run, at 0, 27 and 85 °C and the corner's own supply. The base-emitter voltages of the same runs are used in Section 5.
+The ratio error against M = 1, with θ = 1/2 and with a copy of the core at θ = 0, is given in the following table. Each corner comes from the ratio bench of those runs, at 0, 27 and 85 °C and the corner's own supply. The base-emitter voltages of the same runs are used in Section 5.
 
 +---------+-------------+-----------------+---------------------+-------------+
 | Corner  | Temperature | Error, θ = 1/2  | Error, θ = 0        | Improvement |
 +=========+=============+=================+=====================+=============+
-| tt      | 0 °C        | 0.0059 %        | 0.145 %             | 24.7        |
+| tt      | 0 °C        | 0.0011 %        | 0.140 %             | 131.2       |
 +---------+-------------+-----------------+---------------------+-------------+
-| tt      | 27 °C       | 0.0068 %        | 0.174 %             | 25.6        |
+| tt      | 27 °C       | 0.0015 %        | 0.168 %             | 115.4       |
 +---------+-------------+-----------------+---------------------+-------------+
-| tt      | 85 °C       | 0.0183 %        | 0.240 %             | 13.1        |
+| tt      | 85 °C       | 0.0098 %        | 0.234 %             | 24.0        |
 +---------+-------------+-----------------+---------------------+-------------+
-| ss_cold | 0 °C        | 0.0065 %        | 0.251 %             | 38.9        |
+| ss_cold | 0 °C        | 0.0035 %        | 0.244 %             | 69.2        |
 +---------+-------------+-----------------+---------------------+-------------+
-| ss_cold | 27 °C       | 0.0069 %        | 0.301 %             | 43.3        |
+| ss_cold | 27 °C       | 0.0048 %        | 0.293 %             | 61.0        |
 +---------+-------------+-----------------+---------------------+-------------+
-| ss_cold | 85 °C       | 0.0175 %        | 0.408 %             | 23.4        |
+| ss_cold | 85 °C       | 0.0058 %        | 0.401 %             | 68.7        |
 +---------+-------------+-----------------+---------------------+-------------+
-| ff_hot  | 0 °C        | 0.0081 %        | 0.085 %             | 10.4        |
+| ff_hot  | 0 °C        | 0.0038 %        | 0.081 %             | 21.2        |
 +---------+-------------+-----------------+---------------------+-------------+
-| ff_hot  | 27 °C       | 0.0122 %        | 0.104 %             | 8.5         |
+| ff_hot  | 27 °C       | 0.0070 %        | 0.099 %             | 14.2        |
 +---------+-------------+-----------------+---------------------+-------------+
-| ff_hot  | 85 °C       | 0.0388 %        | 0.161 %             | 4.2         |
+| ff_hot  | 85 °C       | 0.0337 %        | 0.156 %             | 4.6         |
 +---------+-------------+-----------------+---------------------+-------------+
 
-The worst compensated error is 0.039 %, at ff_hot and 85 °C, against the 1 % of the ratio_accuracy row. The ratio_improvement row is judged at tt and 27 °C only, where the improvement is 25.6. The improvement is smallest at ff_hot and 85 °C, where the exact split is furthest from 1/2.
+The worst compensated error is 0.034 %, at ff_hot and 85 °C, against the 1 % of the ratio_accuracy row. The ratio_improvement row is judged at tt and 27 °C only, where the improvement is 115.4. The improvement is smallest at ff_hot and 85 °C, where the exact split is furthest from 1/2. At 1.08 V and 0 °C (the ratio_low_supply_cold row) the compensated error is 0.0021 % at tt, 0.0035 % at ss_cold and 0.0091 % at ff_hot.
 
 4.2 Start-up, supply and loop stability
 ---------------------------------------
 
-The start-up, supply and loop figures are given in the following table. Each figure comes from the bench named in the column heading, in the same run, at the corner's own temperature. The startup bench ramps the supply to the corner's own value in 10 µs and reports the time at which the collector current of Qb stays within 1 % of its final value. The supply bench steps its own supply through 1.08, 1.2 and 1.32 V at every corner. The core_loop bench breaks the loop at the mirror gate, with the ΔVBE sampling capacitor on E1 in phase 1 and the VBE capacitor on B in phase 2, and loads vbp and vcp with the OTA's bias devices.
+The start-up, supply and loop figures are given in the following table. Each figure comes from the bench named in the column heading, in the same runs, at the corner's own temperature. The startup bench ramps the supply to the corner's own value in 10 µs and reports the time at which the collector current of Qb stays within 1 % of its final value. The supply bench steps its own supply through 1.08, 1.2 and 1.32 V at every corner. The core_loop bench breaks the loop at the mirror gate, with the ΔVBE sampling capacitor on E1 in phase 1 and the VBE capacitor on B in phase 2, and loads vbp and vcp with the OTA's bias devices.
 
 +---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
 | Corner  | Temperature | startup,  | supply, ΔVBE at      | supply, ΔVBE shift   | core_loop, phase 1     | core_loop, phase 2     |
 |         |             | settling  | 1.2 V                | 1.08 to 1.32 V       | crossover, margin      | crossover, margin      |
 +=========+=============+===========+======================+======================+========================+========================+
-| tt      | 27 °C       | 16.2 µs   | 55.041 mV            | 0.0018 %             | 576 kHz, 65.3°         | 592 kHz, 73.3°         |
+| tt      | 27 °C       | 15.9 µs   | 55.039 mV            | 0.0018 %             | 559 kHz, 60.7°         | 575 kHz, 68.0°         |
 +---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
-| ss_cold | 0 °C        | 19.3 µs   | 49.864 mV            | 0.0015 %             | 480 kHz, 66.2°         | 492 kHz, 74.3°         |
+| ss_cold | 0 °C        | 18.9 µs   | 49.862 mV            | 0.0015 %             | 467 kHz, 61.9°         | 480 kHz, 69.4°         |
 +---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
-| ff_hot  | 85 °C       | 15.7 µs   | 66.323 mV            | 0.0060 %             | 702 kHz, 63.8°         | 722 kHz, 71.6°         |
+| ff_hot  | 85 °C       | 15.6 µs   | 66.323 mV            | 0.0048 %             | 682 kHz, 58.5°         | 699 kHz, 65.8°         |
 +---------+-------------+-----------+----------------------+----------------------+------------------------+------------------------+
 
-The rows are met with margin at every corner: power_up (at most 200 µs), supply_shift (at most 0.1 %) and core_stability (at least 45° in both phases). Phase 1 has the lower margin, because the sampling capacitor on E1 adds the second pole of Section 1.3.
+The rows are met with margin at every corner: power_up (at most 200 µs), supply_shift (at most 0.1 %) and core_stability (at least 45° in both phases). Phase 1 has the lower margin, because the sampling capacitor on E1 adds the second pole of Section 1.3. The eight Q4 units and the longer wiring of the wider array and mirror row add capacitance at CB and at the mirror gate, which lowers the phase-1 margin by about 5° against the earlier layout with six Q4 units (63.8 to 66.2° in the CI sign-off run of 2026-12-25).
 
 5. Limitations
 ==============
@@ -222,7 +227,7 @@ The beta bench runs only at each corner's own temperature, so θ at ff_hot and 0
 6. Layout
 =========
 
-The core is drawn as one leaf cell by a klayout.db script of the project, which places the kit's SG13_dev PCells one at a time and draws every wire itself. ``make gds`` writes the GDS from that script, and ``make layout-plot`` draws the picture below from the GDS. The cell measures 147.0 µm by 62.5 µm.
+The core is drawn as one leaf cell by a klayout.db script of the project, which places the kit's SG13_dev PCells one at a time and draws every wire itself. ``make gds`` writes the GDS from that script, and ``make layout-plot`` draws the picture below from the GDS. The cell measures 164.8 µm by 62.5 µm.
 
 .. image:: ptat_core_layout.png
    :width: 100%
@@ -230,41 +235,41 @@ The core is drawn as one leaf cell by a klayout.db script of the project, which 
 6.1 Floorplan
 -------------
 
-The bipolar array takes the left part of the cell. A column of vertical Metal4 spines, one for each net that leaves a block, runs beside it, and the MOS devices sit to its right. The two 0.15 µm by 40 µm NMOS stacks of the cascode bias and the sense sink lie one above the other, each a serpentine of eight rows with a gate contact in the middle of every row. The PMOS rows, the cascode bias diode and the injector share one NWell above them. C_CB is a single 51.5 µm cap_cmim at the right edge, with its TopMetal1 plate reached from the cb spine on TopMetal1 and its Metal5 plate tied to vssa. R1 lies on its side under the whole cell, with its four legs side by side and both ends at the left.
+The bipolar array takes the left part of the cell. A column of vertical Metal4 spines, one for each net that leaves a block, runs beside it, and the MOS devices sit to its right. The two 0.15 µm by 40 µm NMOS stacks of the cascode bias and the sense sink lie one above the other, each a serpentine of eight rows with a gate contact in the middle of every row. The PMOS rows, the cascode bias diode and the injector share one NWell above them. C_CB is a single 51.5 µm cap_cmim at the right edge, with its TopMetal1 plate reached from the cb spine on TopMetal1 and its Metal5 plate tied to vssa. R1 lies on its side under the array, the spines and the MOS devices, with its four legs side by side and both ends at the left.
 
-Within each block the wires follow one direction for each level. In the array, Metal2 risers take every terminal to Metal3 tracks that run along each row to the spines, and in the MOS region Metal5 lines carry each net to its spine. Every port is labelled on its Metal4 spine (text on 50/25).
+Within each block the wires follow one direction for each level. In the array, Metal2 risers take every terminal to Metal3 tracks that run along each row to the spines, one track for each net above or below a row, and in the MOS region Metal5 lines carry each net to its spine. Every port is labelled on its Metal4 spine (text on 50/25).
 
 6.2 Matching
 ------------
 
-The bipolar units are placed on a 7.2 µm by 8.0 µm pitch in seven rows of five, as the following table shows (R and D are the reference and diverted units of Q4, A a unit of Qa, B the unit Qb, and a dash a dummy with every terminal at vssa).
+The bipolar units are placed on a 7.2 µm by 8.0 µm pitch in seven rows of seven, as the following table shows (R and D are the reference and diverted units of Q4, A a unit of Qa, B the unit Qb, and a dash a dummy with every terminal at vssa). The gaps between columns 1 and 2 and between columns 6 and 7 are 1.2 µm wider, because a substrate tie runs in each of them (Section 6.3).
 
-+-----+---+---+---+---+---+
-| Row | 1 | 2 | 3 | 4 | 5 |
-+=====+===+===+===+===+===+
-| 7   | – | – | – | – | – |
-+-----+---+---+---+---+---+
-| 6   | – | R | D | R | – |
-+-----+---+---+---+---+---+
-| 5   | – | A | A | A | – |
-+-----+---+---+---+---+---+
-| 4   | – | A | B | A | – |
-+-----+---+---+---+---+---+
-| 3   | – | A | A | A | – |
-+-----+---+---+---+---+---+
-| 2   | – | D | R | D | – |
-+-----+---+---+---+---+---+
-| 1   | – | – | – | – | – |
-+-----+---+---+---+---+---+
++-----+---+---+---+---+---+---+---+
+| Row | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
++=====+===+===+===+===+===+===+===+
+| 7   | – | – | – | – | – | – | – |
++-----+---+---+---+---+---+---+---+
+| 6   | – | – | D | R | D | – | – |
++-----+---+---+---+---+---+---+---+
+| 5   | – | – | A | A | A | – | – |
++-----+---+---+---+---+---+---+---+
+| 4   | – | R | A | B | A | R | – |
++-----+---+---+---+---+---+---+---+
+| 3   | – | – | A | A | A | – | – |
++-----+---+---+---+---+---+---+---+
+| 2   | – | – | D | R | D | – | – |
++-----+---+---+---+---+---+---+---+
+| 1   | – | – | – | – | – | – | – |
++-----+---+---+---+---+---+---+---+
 
-Qb sits at the centre of Qa's eight units, so both share one centroid. The six units of Q4 are placed point-symmetrically about the same centre, and in each of their rows the reference and diverted shares alternate. Each share is centred on the middle column, and their centroids lie two thirds of a row pitch above and below the centre. A ring of twenty dummies closes the array on every side.
+Qb sits at the centre of Qa's eight units, so both share one centroid. The four reference units of Q4 lie on the two axes through that centre, two above and below it and two beside it, and the four diverted units lie on the diagonals of rows 2 and 6. Each share is therefore symmetric about both axes, and all four devices have their centroid on the centre unit, so a linear gradient of β or IS in any direction leaves θ and the ratio unchanged. Thirty-two dummies fill the outer ring and the places beside rows 2, 3, 5 and 6.
 
-The mirror row holds, from left to right, a dummy, the output into B, the reference, the output into CB, the current copy of the start-up and a second dummy. The cascode row repeats this order directly below, so each cascode is joined to its mirror device by a short Metal1 link. The outputs into B and CB flank the reference device symmetrically. The dummies have every terminal at vdda, and LVS drops them as shorted devices.
+The mirror row holds ten devices of 0.5 µm by 1.08 µm on a 2.6 µm pitch, in the order dummy, S, A, B, R, R, B, A, S, dummy. R is a half of the reference, A and B halves of the outputs into B and CB, and S halves of the start-up's current copy. Every branch is mirrored about the middle of the row, so the reference and both outputs share one centroid. The cascode row repeats this order directly below, so each cascode is joined to its mirror half by a short Metal1 link. The dummies have every terminal at vdda, and LVS drops them as shorted devices.
 
 6.3 Ties and own rule checks
 ----------------------------
 
-Substrate ties (ptap1) run beside the bipolar array and below, between and above the NMOS stacks, and three ntap1 (1 µm wide, for NBL.a) tie the PMOS well to vdda under the supply bus. Two rules of "SG13G2 Layout Rules" that the kit's KLayout deck does not cover are measured on the GDS by the project's own check, which runs as a command bench of the core's configuration. The rules and their limits are given in the following table.
+Substrate ties (ptap1) run beside the bipolar array, through it in the two wider column gaps, and below, between and above the NMOS stacks, and three ntap1 (1 µm wide, for NBL.a) tie the PMOS well to vdda under the supply bus. Two rules of "SG13G2 Layout Rules" that the kit's KLayout deck does not cover are measured on the GDS by the project's own check, which runs as a command bench of the core's configuration. The rules and their limits are given in the following table.
 
 +------------------+-------------------------------------------------------------+
 | Rule             | Limit                                                       |
@@ -288,7 +293,7 @@ N+ active is taken as active with nSD or without pSD, since SG13G2 implants n+ w
 6.4 Sign-off results
 --------------------
 
-The results of ``signoff run`` on the core's own configuration are given in the following table (extracted layout, capacitance only).
+The results of ``signoff run signoff/ptat_core.toml`` on the core's own configuration, run on 2026-12-26 and ending SIGNOFF PASS, are given in the following table (extracted layout, capacitance only).
 
 +----------------------------+---------------------------+------------------------------------------+
 | Item                       | Result                    | Note                                     |
@@ -297,18 +302,18 @@ The results of ``signoff run`` on the core's own configuration are given in the 
 +----------------------------+---------------------------+------------------------------------------+
 | LVS (Magic and netgen)     | match                     | dummies dropped as shorted devices       |
 +----------------------------+---------------------------+------------------------------------------+
-| Area                       | 9189 µm²                  |                                          |
+| Area                       | 10302 µm²                 |                                          |
 +----------------------------+---------------------------+------------------------------------------+
-| Wiring capacitance         | 280.1 fF                  | sum over all nets                        |
+| Wiring capacitance         | 336.9 fF                  | sum over all nets                        |
 +----------------------------+---------------------------+------------------------------------------+
 | LU.b violations            | 0                         | own check                                |
 +----------------------------+---------------------------+------------------------------------------+
 | Wide-metal violations      | 0                         | own check                                |
 +----------------------------+---------------------------+------------------------------------------+
 | dvbe shift, 1.08 to 1.32 V | 0.0018 %, 0.0015 %,       | tt, ss_cold, ff_hot                      |
-|                            | 0.0060 %                  |                                          |
+|                            | 0.0048 %                  |                                          |
 +----------------------------+---------------------------+------------------------------------------+
 
-Most of the wiring capacitance is on vssa (192 fF), vdda (92 fF), cb (48 fF), vbe (47 fF) and dvbe (40 fF). Magic reports the body of R1 as a net of its own, with 43 fF mostly to vssa, and the simulation ties it to ground through 1 PΩ.
+Most of the wiring capacitance is on vssa (216 fF), vdda (96 fF), vbe (74 fF), cb (61 fF), vbp (50 fF) and dvbe (49 fF), counting each capacitor on both of its nets. Magic reports the body of R1 as a net of its own, with 44 fF mostly to vssa, and the simulation ties it to ground through 1 PΩ. The cb net carries a label on its spine although it is no port, so that an extraction that does not match the schematic still names cb and Qb for the benches' probes.
 
 The sensor's configuration simulates the extracted core in every bench that holds the core, the whole-circuit conversion among them. The extracted netlist numbers its devices afresh and gives the npn13G2 units no selft = 0, so the benches that probe single devices (ratio, beta and the start-up injector) find them by their nets through ``wastherm.probes``, core_loop starts from the state of a power-up transient, and the ratio run takes steps of at most 20 ns (design failure note "Core benches give no value on the extracted core"). The figures of Section 4 and the rows ratio_accuracy, ratio_improvement, supply_shift, power_up, core_split and core_stability come from these runs on the extracted core.

@@ -38,7 +38,7 @@ Each block is one file, listed in the following table. The analog blocks are han
 
 | Block | File | Function |
 |---|---|---|
-| PTAT core | cells/ptat_core.sp | Qa (8 units), Qb, Q4 (6 units split 3 : 3), cascoded PMOS mirror, current-sensing start-up |
+| PTAT core | cells/ptat_core.sp | Qa (8 units), Qb, Q4 (8 units split 4 : 4), cascoded PMOS mirror in common-centroid halves, current-sensing start-up |
 | OTA | cells/ota.sp | single-ended folded cascode, PMOS input, biased from the core's diverted collector |
 | Front end | cells/sc_frontend.sp | 9·C_u on ΔVBE, C_u on VBE, C_int = 10·C_u, integrator reset, vcm generator |
 | Comparator | cells/comparator.sp | StrongARM with PMOS input pair and SR latch |
@@ -135,7 +135,7 @@ The logic bench runs the model with the controller inside through three 1024-cyc
 
 The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13g2 with a 10 µs clock, timed at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with 5 % early and late derates on the extracted parasitics. The worst setup slack is 4498.09 ns at the slow corner, large because the inputs are given 55 % of the period and the outputs 20 %, and the worst hold slack is 0.104 ns at the fast corner, which follows the 0.1 ns hold margin of the flow's repair. The routed design has no DRC violation and no unrouted net, with 39 flip-flops and 3756 µm² of cells at 35 % utilization of the core. The flow takes about 2.5 minutes on two threads.
 
-The PTAT core's own configuration (`signoff run signoff/ptat_core.toml`) ends SIGNOFF PASS in the same CI run: DRC of the kit's KLayout deck with no error, LVS by Magic and Netgen matched, 9189 µm², and no violation of the project's own LU.b and wide-metal checks (doc/ptat_core.rst, Section 6).
+The PTAT core's own configuration (`signoff run signoff/ptat_core.toml`) ends SIGNOFF PASS in a run of 2026-12-26 on the redrawn layout: DRC of the kit's KLayout deck with no error, LVS by Magic and Netgen matched, 10302 µm², and no violation of the project's own LU.b and wide-metal checks (doc/ptat_core.rst, Section 6). The layout places Q4's reference and diverted shares, four units each, symmetric about Qb at the centre of the bipolar array, and the mirror's reference and its outputs into B and CB as halves about the centre of the mirror row, so every matched group shares one centroid.
 
 ## 5. Open items
 
