@@ -12,13 +12,13 @@ xmload ibias ibias vdda vdda sg13_lv_pmos w=2u l=4u
 xdut vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
 .control
-save @q.xdut.xqb.qnpn13g2[ic]
+save @q.xdut.xqb.qnpn13g2[ic] vbe
 
 * steps above 0.1 us stall the solver where the loop snaps on
 tran 0.1u 400u uic
 
 let iptat = @q.xdut.xqb.qnpn13g2[ic]
-wrdata startup.dat iptat
+wrdata startup.dat iptat v(vbe)
 .endc
 
 .end

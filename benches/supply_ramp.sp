@@ -18,14 +18,14 @@ xmload ibias ibias vdda vdda sg13_lv_pmos w=2u l=4u
 xdut vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
 .control
-save @q.xdut.xqb.qnpn13g2[ic] supply
+save @q.xdut.xqb.qnpn13g2[ic] vbe supply
 
 * steps above 0.1 us stall the solver where the loop snaps on
 tran 0.1u $&stop uic
 
 let iptat = @q.xdut.xqb.qnpn13g2[ic]
 let source = v(supply)
-wrdata supply_ramp.dat iptat source
+wrdata supply_ramp.dat iptat v(vbe) source
 .endc
 
 .end

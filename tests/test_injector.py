@@ -47,3 +47,16 @@ def test_figures_of_a_known_start_up():
     assert found["injector_na"] == pytest.approx(0.3)
     assert found["vbe_mv"] == pytest.approx(620)
     assert found["dvbe_mv"] == pytest.approx(55)
+
+
+@pytest.mark.parametrize("final, vbe, message", [
+    (2e-15, 0.002, "core has not started"),
+    (60e-9, 0.62, "below 100 nA"),
+    (2e-6, 0.62, "above 1000 nA"),
+    (200e-9, 0.35, "VBE ends at 0.35 V"),
+])
+def test_core_off_its_design_point_fails(final, vbe, message):
+    time = [index * 1e-6 for index in range(401)]
+    current = [final] * len(time) if final < 1e-12 else [final * (1 - math.exp(-when / 5e-6)) for when in time]
+    with pytest.raises(MeasurementError, match=message):
+        figures(time, current, [0.0] * len(time), [vbe] * len(time), [0.055] * len(time))

@@ -72,6 +72,16 @@ def test_ramp_record(tmp_path):
     assert code == 1
 
 
+def test_ramp_record_states_a_dead_core(tmp_path):
+    out = tmp_path / "ramps.txt"
+    code = main(["ramps", "--out", str(out), "--title", "Ramps", "--command", "make supply_ramps",
+                 f"tt/1m={CASES}/tt_1m.log", f"tt/10u={CASES}/tt_10u_dead.log"])
+    rows = out.read_text().splitlines()[5:]
+    assert rows[1].split()[:4] == ["10u", "tt", "not", "measured"]
+    assert "the core has not started" in rows[1]
+    assert code == 1
+
+
 def write_samples(folder, bench, name, values):
     for index, value in enumerate(values, 1):
         sample = folder / bench / f"tt_sample_{index}"

@@ -11,7 +11,7 @@ import sys
 from .powerup import Corner, simulate
 from .probes import netlist_name
 from .power import peak_magnitude
-from .settle import settling_time
+from .settle import power_up_time
 from .waveform import MeasurementError, read_wrdata, report, value_at
 
 RECORD = 400e-6
@@ -48,7 +48,7 @@ def probe(instance):
 
 
 def figures(time, current, inject, vbe, dvbe):
-    settle = settling_time(time, current)
+    settle = power_up_time(time, current, vbe)
     return [("settle_us", settle * 1e6),
             ("injector_na", peak_magnitude(time, inject, RELEASED_FROM, time[-1]) * 1e9),
             ("vbe_mv", value_at(time, vbe, time[-1]) * 1e3),

@@ -7,6 +7,15 @@ import sys
 
 from .waveform import MeasurementError, read_wrdata, report, run_folder
 
+# Live core
+# A core that never started leaks femtoamperes and settles at once, so a
+# settling time alone passes it. Qb carries 170, 206 and 273 nA at the end of
+# the startup bench at ss_cold, tt and ff_hot, with VBE of 0.668, 0.624 and
+# 0.533 V (extracted core). The window leaves room for mismatch and the
+# crossings on either side, and a core stuck far off its design point fails.
+CURRENT_WINDOW = (100e-9, 1e-6)
+VBE_MIN = 0.4
+
 
 def settling_time(time, values, tolerance=0.01, tail=0.05):
     """Time after which the waveform stays within tolerance of its final value.
@@ -34,6 +43,26 @@ def settling_time(time, values, tolerance=0.01, tail=0.05):
     return time[0]
 
 
+def check_started(current, vbe):
+    """Fail unless Qb's final current and VBE are those of a started core."""
+    low, high = CURRENT_WINDOW
+    if not current >= low:
+        raise MeasurementError(f"Qb ends at {current * 1e9:.4g} nA, below {low * 1e9:g} nA, so the core has not started")
+    if not current <= high:
+        raise MeasurementError(f"Qb ends at {current * 1e9:.4g} nA, above {high * 1e9:g} nA, "
+                               "so the core is far off its design point")
+    if not vbe > VBE_MIN:
+        raise MeasurementError(f"VBE ends at {vbe:.4g} V, not above {VBE_MIN:g} V, so Qb does not conduct")
+
+
+def power_up_time(time, current, vbe, tolerance=0.01):
+    """Settling time of Qb's current, from a record that ends with the core started."""
+    if len(vbe) != len(time):
+        raise MeasurementError("time and VBE must be equally long")
+    check_started(current[-1], vbe[-1])
+    return settling_time(time, current, tolerance)
+
+
 def ramp_end(time, supply, tolerance=1e-5):
     """First instant at which the supply reaches its final value, the last sample's."""
     if len(time) != len(supply) or len(time) < 2:
@@ -46,16 +75,16 @@ def ramp_end(time, supply, tolerance=1e-5):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print settle_us of a PTAT current record.")
-    parser.add_argument("data", help="wrdata file of one vector, relative to SIGNOFF_DIR")
+    parser.add_argument("data", help="wrdata file of Qb's current and VBE, relative to SIGNOFF_DIR")
     parser.add_argument("--tolerance", type=float, default=0.01)
     parser.add_argument("--supply", action="store_true",
-                        help="the file holds the supply source as a second vector; also print the time from the end of its ramp")
+                        help="the file holds the supply source as a third vector; also print the time from the end of its ramp")
     arguments = parser.parse_args(argv)
 
     def figures():
-        names = ["current", "supply"] if arguments.supply else ["current"]
+        names = ["current", "vbe", "supply"] if arguments.supply else ["current", "vbe"]
         time, columns = read_wrdata(run_folder() / arguments.data, names)
-        settle = settling_time(time, columns["current"], arguments.tolerance)
+        settle = power_up_time(time, columns["current"], columns["vbe"], arguments.tolerance)
         found = [("settle_us", settle * 1e6)]
         if arguments.supply:
             # A current already inside its band when the ramp ends has waited
