@@ -14,12 +14,15 @@ COSIM         := build/rtl/wastherm_ctrl_cosim.vvp
 MODEL         := build/model/wastherm_model_run.vvp
 
 # The transistor conversion of the convert bench runs 128 cycles, so the
-# co-simulated controller is built with that length.
+# co-simulated controller is built with that length. The first_conversion
+# bench runs a second build of 16 cycles.
 COSIM_CYCLES  := 128
+FIRST_CYCLES  := 16
+COSIM_FIRST   := build/rtl/wastherm_ctrl_cosim_$(FIRST_CYCLES).vvp
 
 .PHONY: all venv gds layout-plot convert logic flow plots pytest signoff test clean
 
-all: venv $(COSIM) $(MODEL) gds
+all: venv $(COSIM) $(COSIM_FIRST) $(MODEL) gds
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -39,6 +42,10 @@ $(VENV)/.done: requirements.txt
 $(COSIM): rtl/wastherm_ctrl_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Pwastherm_ctrl_cosim.CYCLES=$(COSIM_CYCLES) -o $@ $^
+
+$(COSIM_FIRST): rtl/wastherm_ctrl_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Pwastherm_ctrl_cosim.CYCLES=$(FIRST_CYCLES) -o $@ $^
 
 $(MODEL): model/wastherm_model_run.sv model/wastherm_model.sv $(RTL)
 	mkdir -p $(dir $@)

@@ -21,7 +21,7 @@ COSIM = Path("build/rtl/wastherm_ctrl_cosim.vvp")
 COUNT_PINS = [f"count{bit}" for bit in range(10, -1, -1)]
 
 # columns of convert.dat, in order
-WAVES = ["clk", "sel", "rst", "vdda", "idda", "inject", "done", *COUNT_PINS, "out", "vcm"]
+WAVES = ["clk", "sel", "rst", "vdda", "idda", "inject", "done", *COUNT_PINS, "out", "vcm", "vddd", "iddd"]
 
 # Power-up, reset and start
 # The core is given 250 us to start before the controller leaves reset, which
@@ -60,7 +60,8 @@ def clock_edges(stop, rise, first=0.0):
     return " ".join(points)
 
 
-def conversion_deck(corner, stop, charge_tolerance):
+def conversion_deck(corner, stop, charge_tolerance, clock_start=CLOCK_START, reset_release=RESET_RELEASE,
+                    start_at=START_AT):
     rise = 5e-9
     injector = f"@n.xtop.xcore.{netlist_name(corner.netlist.read_text(), 'ptat_core', 'xmsi')}.nsg13_lv_pmos[ids]"
     return f"""
@@ -74,11 +75,11 @@ Vddd vddd_source 0 pwl(0 0 10u {{vddd}})
 Rddd vddd_source vddd 1
 
 * Clock, reset and start through pad resistance
-Vclk clk_source 0 pwl({clock_edges(stop, rise, CLOCK_START)})
+Vclk clk_source 0 pwl({clock_edges(stop, rise, clock_start)})
 Rclk clk_source clk 200
-Vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + rise} {{vddd}})
+Vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + rise} {{vddd}})
 Rrst rst_source rst_n 1k
-Vstart start_source 0 pwl(0 0 {START_AT} 0 {START_AT + rise} {{vddd}} {START_AT + PERIOD} {{vddd}} {START_AT + PERIOD + rise} 0)
+Vstart start_source 0 pwl(0 0 {start_at} 0 {start_at + rise} {{vddd}} {start_at + PERIOD} {{vddd}} {start_at + PERIOD + rise} 0)
 Rstart start_source start 1k
 
 Xtop vdda 0 vddd clk rst_n start
@@ -92,7 +93,7 @@ Rbusy busy 0 1meg
 
 .control
 save v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) i(vdda) {injector}
-+ v(done) {' '.join(f'v({pin})' for pin in COUNT_PINS)} v(xtop.out) v(xtop.vcm)
++ v(done) {' '.join(f'v({pin})' for pin in COUNT_PINS)} v(xtop.out) v(xtop.vcm) v(vddd) i(vddd)
 * From all nodes at zero (uic), as the supply ramp starts; see the design
 * failure note "Whole-circuit transient stalls at a phase edge".
 tran 20n {stop} 0 100n uic
@@ -100,8 +101,9 @@ tran 20n {stop} 0 100n uic
 * named vectors first
 let idda = -i(vdda)
 let inject = {injector}
+let iddd = -i(vddd)
 wrdata convert.dat v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) idda inject
-+ v(done) {' '.join(f'v({pin})' for pin in COUNT_PINS)} v(xtop.out) v(xtop.vcm)
++ v(done) {' '.join(f'v({pin})' for pin in COUNT_PINS)} v(xtop.out) v(xtop.vcm) v(vddd) iddd
 .endc
 """
 

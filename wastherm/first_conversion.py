@@ -1,0 +1,100 @@
+# =============================================================================
+# first_conversion.py  First conversion with the clock running from power-up
+# =============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+from .convert import CHARGE_TOLERANCES, COUNT_PINS, PERIOD, WAVES, conversion_deck
+from .count import done_edges, ones, pins_count, reset_release, transfer_bits
+from .integrator import phase_one_states, states_line
+from .power import mean_power
+from .powerup import Corner, simulate
+from .waveform import MeasurementError, read_wrdata
+
+# The Makefile builds the co-simulated controller for this length.
+CYCLES = 16
+COSIM = Path(f"build/rtl/wastherm_ctrl_cosim_{CYCLES}.vvp")
+
+# Power-up sequence
+# The supplies ramp over 10 us and the clock runs from time zero. rst_n is
+# released mid-cycle soon after the ramp, long before the core has settled.
+# start is asserted at the power-up wait of the datasheet, 50 us after the
+# end of the supply ramp. The slowest core settles 9.3 us after the end of a
+# 10 us ramp (power_up, ss_cold, 19.3 us from the start of the ramp) and
+# 11.7 us after a 1 us ramp (supply-ramp record, ss_cold), so the wait is
+# more than four times the worst.
+RAMP_END = 10e-6
+CLOCK_START = 0.0
+RESET_RELEASE = 12.5e-6
+POWER_UP_WAIT = 50e-6
+START_AT = RAMP_END + POWER_UP_WAIT
+STOP = START_AT + (CYCLES + 4) * PERIOD
+
+# Idle window, the last two clock periods before start
+IDLE_FROM = START_AT - 2 * PERIOD
+
+# Figures
+#   done_edges        rising clk edges from the fall of int_rst to the rise of done
+#   count_transistors ones read from the analog sel over the transfers
+#   count_pins        count on the pins a quarter period after done rises
+#   pins_less_sel     count_pins less count_transistors
+#   idle_power_uw     mean vdda power over the idle window, clock running, before start
+#   vddd_power_uw     mean vddd power over the transfers: the logic drivers of sel and
+#                     int_rst, which drive the clock generator's gates and their wire
+#                     loads; the co-simulated controller and its bridges draw nothing
+# The integrator states, v(out) - v(vcm) at the end of each phase 1 from the
+# reset state on, are printed as one list line in millivolts.
+
+
+def figures(time, wave, supply):
+    release = reset_release(time, wave["rst"], supply)
+    if release < START_AT:
+        raise MeasurementError(f"int_rst falls at {release:g} s, before start is asserted at {START_AT:g} s")
+    bits = transfer_bits(time, wave["clk"], wave["sel"], release, CYCLES, supply)
+    count = ones(bits, CYCLES)
+    edges, finish = done_edges(time, wave["clk"], wave["done"], release, supply)
+    on_pins = pins_count(time, [wave[pin] for pin in COUNT_PINS], finish + PERIOD / 4, supply)
+    idle = mean_power(time, wave["vdda"], wave["idda"], IDLE_FROM, START_AT)
+    logic = mean_power(time, wave["vddd"], wave["iddd"], release, release + CYCLES * PERIOD)
+    states = phase_one_states(time, wave["clk"], wave["out"], wave["vcm"], release, CYCLES, supply)
+    found = [("done_edges", edges), ("count_transistors", count), ("count_pins", on_pins),
+             ("pins_less_sel", on_pins - count), ("idle_power_uw", idle * 1e6), ("vddd_power_uw", logic * 1e6)]
+    return found, bits, states
+
+
+def main():
+    try:
+        corner = Corner()
+        if not COSIM.is_file():
+            raise MeasurementError(f"{COSIM} is missing; run make")
+        link = corner.folder / "ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(COSIM.resolve())
+
+        for attempt, charge_tolerance in enumerate(CHARGE_TOLERANCES, 1):
+            try:
+                simulate(corner, "convert", conversion_deck(corner, STOP, charge_tolerance, clock_start=CLOCK_START,
+                                                            reset_release=RESET_RELEASE, start_at=START_AT))
+                break
+            except MeasurementError as error:
+                if "Timestep too small" not in str(error) or attempt == len(CHARGE_TOLERANCES):
+                    raise
+                print(f"note: attempt {attempt} stalled with chgtol={charge_tolerance:g}; "
+                      f"rerun with {CHARGE_TOLERANCES[attempt]:g}", file=sys.stderr)
+        print(f"solver_attempts = {attempt}")
+        time, wave = read_wrdata(corner.folder / "convert.dat", WAVES)
+        found, bits, states = figures(time, wave, corner.vddd)
+        for name, value in found:
+            print(f"{name} = {value:.6g}")
+        print(f"transfers of the transistors: {''.join(map(str, bits))}")
+        print(states_line(states))
+    except (MeasurementError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
