@@ -104,6 +104,26 @@ The findings, their severity, fix and coverage are listed in the following table
 |     | edge                                         |          | build). Failure note "Co-simulated           |                                              |
 |     |                                              |          | controller counts each clk edge twice"       |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R17 | The settling time took the mean of the last  | serious  | Every power-up figure is an error unless Qb  | startup bench at every corner (power_up:     |
+|     | 5 % of the record as the final value and     |          | ends between 100 nA and 1 µA with VBE above  | 19.3 µs at ss_cold, 16.2 µs at tt, 15.7 µs   |
+|     | rejected only zero, so a flat 2 fA record of |          | 0.4 V (170, 206 and 273 nA and 0.668, 0.624  | at ff_hot); startup_mismatch_settle (15.9 to |
+|     | a dead core gave 0 µs, and power_up,         |          | and 0.533 V at ss_cold, tt and ff_hot,       | 16.5 µs); make supply_ramps; dead-core and   |
+|     | startup_mismatch_settle and the supply-ramp  |          | startup bench, extracted core). The startup  | off-window cases in tests/test_settle.py,    |
+|     | record passed a core that never started      |          | and supply-ramp benches save VBE. Failure    | tests/test_injector.py and                   |
+|     |                                              |          | note "Power-up rows pass a core that never   | tests/test_record.py                         |
+|     |                                              |          | started"                                     |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R25 | Every whole-circuit run held the clock low   | minor    | The first_conversion bench: supplies ramped  | first_conversion bench at tt                 |
+|     | until 225 µs and started after 262 µs, so no |          | over 10 µs, clock running from zero, rst_n   | (first_conversion_length,                    |
+|     | run had the clock running from power-up or   |          | released at 12.5 µs, and start asserted 50   | first_conversion_count);                     |
+|     | start asserted soon after it                 |          | µs after the end of the ramp, the power-up   | tests/test_integrator.py and                 |
+|     |                                              |          | wait for the datasheet (more than four times | tests/test_first_conversion.py               |
+|     |                                              |          | the slowest start-up, 9.3 µs after a 10 µs   |                                              |
+|     |                                              |          | ramp at ss_cold); the co-simulated           |                                              |
+|     |                                              |          | controller built for 16 cycles. At tt done   |                                              |
+|     |                                              |          | came after 16 edges, and 7 ones on the pins  |                                              |
+|     |                                              |          | and from sel (schematic with extracted core) |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 
 2. Review of the first landing
 ==============================
