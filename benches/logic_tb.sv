@@ -21,11 +21,14 @@ module logic_tb;
     real         m          = 1.0;
     real         r          = 1.057;
     real         tr_c       = 27.0;
+    real         tn         = 0.0;
     real         alpha      = 9.0;
     real         cint_ratio = 10.0;
     real         gain       = 1.0e4;
     real         vos        = 0.0;
     real         vc         = 0.0;
+    real         leak       = 0.0;
+    real         cu         = 24.6e-15;
     real         vout;
 
     int checks   = 0;
@@ -35,8 +38,8 @@ module logic_tb;
 
     wastherm_model model (
         .clk(clk), .rst_n(rst_n), .start(start),
-        .temp_c(temp_c), .vg0(vg0), .vbe_tr(vbe_tr), .eta(eta), .m(m), .r(r), .tr_c(tr_c),
-        .alpha(alpha), .cint_ratio(cint_ratio), .gain(gain), .vos(vos), .vc(vc),
+        .temp_c(temp_c), .vg0(vg0), .vbe_tr(vbe_tr), .eta(eta), .m(m), .r(r), .tr_c(tr_c), .tn(tn),
+        .alpha(alpha), .cint_ratio(cint_ratio), .gain(gain), .vos(vos), .vc(vc), .leak(leak), .cu(cu),
         .sel(sel), .int_rst(int_rst), .count(count), .done(done), .busy(busy), .vout(vout)
     );
 

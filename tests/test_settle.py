@@ -151,14 +151,15 @@ def test_window_edges_pass():
         assert power_up_time(time, [final] * 3, [0.41] * 3) == 0.0
 
 
-def test_dead_core_record_fails_the_command(tmp_path, monkeypatch, capsys):
-    # a dead core's leakage is flat, so it never leaves its band
+def test_dead_core_record_has_no_settling_time(tmp_path, monkeypatch, capsys):
+    # a dead core's leakage is flat, so it never leaves its band; the figure
+    # has no value, which fails the row, where a garbled file stops the bench
     time = [index * 0.1e-6 for index in range(4001)]
     write_record(tmp_path / "startup.dat", time, [2e-15] * len(time), [0.002] * len(time))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["startup.dat"]) == 1
+    assert main(["startup.dat"]) == 0
     captured = capsys.readouterr()
-    assert captured.out == ""
+    assert captured.out.split() == ["settle_us", "=", "nan"]
     assert "the core has not started" in captured.err
 
 
@@ -170,7 +171,7 @@ def test_dead_core_after_a_ramp_fails_the_command(tmp_path, monkeypatch, capsys)
         lines.append(f"{when:.9e} 2e-15 {when:.9e} 0.002 {when:.9e} {supply:.9e}\n")
     (tmp_path / "ramp.dat").write_text("".join(lines))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["ramp.dat", "--supply"]) == 1
+    assert main(["ramp.dat", "--supply"]) == 0
     captured = capsys.readouterr()
-    assert "after_ramp_us" not in captured.out
+    assert captured.out.splitlines() == ["settle_us = nan", "ramp_end_us = nan", "after_ramp_us = nan"]
     assert "the core has not started" in captured.err

@@ -66,7 +66,7 @@ def run():
 
 
 def main():
-    return report(run)
+    return report(run, ["settle_us", "injector_na", "vbe_mv", "dvbe_mv"])
 
 
 if __name__ == "__main__":

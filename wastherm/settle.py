@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from .waveform import MeasurementError, read_wrdata, report, run_folder
+from .waveform import CircuitFailed, MeasurementError, read_wrdata, report, run_folder
 
 # Live core
 # A core that never started leaks femtoamperes and settles at once, so a
@@ -47,12 +47,12 @@ def check_started(current, vbe):
     """Fail unless Qb's final current and VBE are those of a started core."""
     low, high = CURRENT_WINDOW
     if not current >= low:
-        raise MeasurementError(f"Qb ends at {current * 1e9:.4g} nA, below {low * 1e9:g} nA, so the core has not started")
+        raise CircuitFailed(f"Qb ends at {current * 1e9:.4g} nA, below {low * 1e9:g} nA, so the core has not started")
     if not current <= high:
-        raise MeasurementError(f"Qb ends at {current * 1e9:.4g} nA, above {high * 1e9:g} nA, "
+        raise CircuitFailed(f"Qb ends at {current * 1e9:.4g} nA, above {high * 1e9:g} nA, "
                                "so the core is far off its design point")
     if not vbe > VBE_MIN:
-        raise MeasurementError(f"VBE ends at {vbe:.4g} V, not above {VBE_MIN:g} V, so Qb does not conduct")
+        raise CircuitFailed(f"VBE ends at {vbe:.4g} V, not above {VBE_MIN:g} V, so Qb does not conduct")
 
 
 def power_up_time(time, current, vbe, tolerance=0.01):
@@ -93,7 +93,7 @@ def main(argv=None):
             found += [("ramp_end_us", end * 1e6), ("after_ramp_us", max(0.0, settle - end) * 1e6)]
         return found
 
-    return report(figures)
+    return report(figures, ["settle_us", "ramp_end_us", "after_ramp_us"] if arguments.supply else ["settle_us"])
 
 
 if __name__ == "__main__":

@@ -15,6 +15,15 @@ class MeasurementError(ValueError):
     pass
 
 
+class CircuitFailed(MeasurementError):
+    """The circuit did not do what its figures measure, so they have no value.
+
+    A bench that meets one prints each of its figures as nan, which fails
+    every row on them, where a measurement error stops the bench as one that
+    could not run.
+    """
+
+
 def finite(value, what):
     """value as a float; a bool, text, None, NaN or infinity is a measurement error."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -144,14 +153,22 @@ def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def report(figures):
+def report(figures, names=()):
     """Print figures for signoff, or the error that stopped them; return the exit code.
 
     A simulation that times out or a file that cannot be read stops the
-    figures as a measurement error does.
+    figures as a measurement error does. A circuit that failed prints each
+    of names as nan, with the reason as a note.
     """
     try:
         lines = [f"{name} = {value:.6g}" for name, value in figures()]
+    except CircuitFailed as failure:
+        if not names:
+            print(f"error: {failure}", file=sys.stderr)
+            return 1
+        print(f"note: {failure}", file=sys.stderr)
+        print("\n".join(f"{name} = nan" for name in names))
+        return 0
     except (MeasurementError, subprocess.TimeoutExpired, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
