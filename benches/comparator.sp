@@ -3,7 +3,8 @@ comparator decision time at 1 mV, both signs
 * comparator.sp  Decision time and polarity of the comparator
 * ==============================================================================
 
-.param vcm   = 0.45
+* vcm of the front end, 0.47 to 0.50 V over tt, ss_cold and ff_hot
+.param vcm   = 0.49
 .param half  = 0.5m
 .param preset = 20m
 

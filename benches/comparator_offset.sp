@@ -6,7 +6,8 @@ Wastherm comparator: input offset from a slow ramp under a running strobe
 
 * inp ramps through vcm by 0.5 mV for every strobe period of 1 us, from
 * -20 mV at the first strobe to +20 mV at the 81st
-.param vcm      = 0.42
+* vcm of the front end, 0.47 to 0.50 V over tt, ss_cold and ff_hot
+.param vcm      = 0.49
 .param span     = 20m
 .param period   = 1u
 .param first    = 1u

@@ -50,13 +50,14 @@ rrs   rs    0    10k
 
 * Currents of pA through vinject need a tight current tolerance, and with it
 * the core's snap-on stalls at 0 C unless the charge tolerance is tight too
-.option abstol=1e-16 chgtol=1e-16
+.option abstol=1e-15 chgtol=1e-16
 
 .control
 save i(vinject) v(vbe)
 + @n.xfront.xs2an.nsg13_lv_nmos[ijs] @n.xfront.xs2an.nsg13_lv_nmos[ijd]
 + @n.xfront.xs2vn.nsg13_lv_nmos[ijs] @n.xfront.xs2vn.nsg13_lv_nmos[ijd]
 + @n.xfront.xrsn.nsg13_lv_nmos[ijd]
++ @n.xfront.xrsd.nsg13_lv_nmos[ijs] @n.xfront.xrsd.nsg13_lv_nmos[ijd]
 + @n.xfront.xs1an.nsg13_lv_nmos[ijd] @n.xfront.xh2vn.nsg13_lv_nmos[ijd]
 + @n.xfront.xs1vn.nsg13_lv_nmos[ijd] @n.xfront.xh2an.nsg13_lv_nmos[ijd]
 * steps above 0.1 us stall the solver where the core snaps on
@@ -75,6 +76,7 @@ let s2a_d = abs(@n.xfront.xs2an.nsg13_lv_nmos[ijd])
 let s2v_s = abs(@n.xfront.xs2vn.nsg13_lv_nmos[ijs])
 let s2v_d = abs(@n.xfront.xs2vn.nsg13_lv_nmos[ijd])
 let reset = abs(@n.xfront.xrsn.nsg13_lv_nmos[ijd])
++         + abs(@n.xfront.xrsd.nsg13_lv_nmos[ijs]) + abs(@n.xfront.xrsd.nsg13_lv_nmos[ijd])
 let alpha_top = abs(@n.xfront.xs1an.nsg13_lv_nmos[ijd]) + abs(@n.xfront.xh2vn.nsg13_lv_nmos[ijd])
 let unit_top = abs(@n.xfront.xs1vn.nsg13_lv_nmos[ijd]) + abs(@n.xfront.xh2an.nsg13_lv_nmos[ijd])
 let junction1 = (s2a_s + s2v_s + reset) * 1e12

@@ -34,11 +34,14 @@ XMS1P   s1       s1_b     vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1
 XMS1N   s1       s1_b     vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * strobe
-* It follows s1, so it rises a non-overlap delay after s2d opens and falls
-* within 2 ns of the rising clk edge, long before phase 2 closes a switch
-* (signoff sim clockgen, all three corners, schematic).
-XMSTP   strobe   s1_b     vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1
-XMSTN   strobe   s1_b     vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u ng=1
+* It follows s1d, so it rises a non-overlap delay after s2d opens and falls
+* with the bottom plates, 14 to 33 ns after the rising clk edge and long
+* before phase 2 closes a switch. The comparator's precharge kicks out, inn
+* and vcm by tens of mV, so it must come after the integrator reset has
+* opened at the clk edge that starts a conversion, or the reset keeps the
+* kick as an offset of a few mV.
+XMSTP   strobe   s1d_b    vdda    vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMSTN   strobe   s1d_b    vssa    vssa sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Phase 1 bottom-plate delay

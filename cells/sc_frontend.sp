@@ -75,8 +75,16 @@ XD2VP botv s2d_b vbe  vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Integrator reset
 * ------------------------------------------------------------------------------
 
-* long, so the off switch leaks little from out into the summing node
-XRSN  inn  rs    out  vssa sg13_lv_nmos w=0.3u l=1u   ng=1
+* A lone NMOS, as on the top plates. The dummy of half its width takes back
+* the channel charge that the switch leaves on the summing node as the reset
+* opens, which would otherwise start every conversion a few mV off. The
+* dummy must close after the switch has opened, so its gate comes from an
+* inverter on rs here, and not from the clock generator's rs_b, which moves
+* first.
+XRSN  inn  rs      out  vssa sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XRSD  inn  rs_late inn  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
+XRLP  rs_late rs   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XRLN  rs_late rs   vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Common-mode reference
@@ -97,9 +105,9 @@ XMV3  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
 XMVT1 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
 XMVT2 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
 XMVT3 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
-XMVB1 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=18u ng=1
-XMVB2 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=18u ng=1
-XMVB3 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=18u ng=1
+XMVB1 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
+XMVB2 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
+XMVB3 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
 
 * decoupling, 0.2 pF
 XCD   vcm  vssa  cap_cmim w=11.5u l=11.5u

@@ -53,8 +53,9 @@ def test_figures_of_a_clean_conversion():
     # vddd over the transfers only
     assert found["vddd_power_uw"] == pytest.approx(2.4e-3, rel=1e-2)
     assert bits == BITS
-    assert len(states) == CYCLES + 1
-    assert states[0] == pytest.approx(0.0, abs=1e-9)
+    # the state after transfer k is read at the end of the next phase 1
+    assert len(states) == CYCLES
+    assert states[0] == pytest.approx(0.001, abs=1e-9)
     assert states[-1] == pytest.approx(0.001 * CYCLES, abs=1e-9)
 
 

@@ -9,11 +9,11 @@ from pathlib import Path
 
 from .count import done_edges, expected_ones, ones, pins_count, reset_release, transfer_bits
 from .model import describe, run_model, steered_states
-from .parameters import block_runs
+from .parameters import block_runs, swing_gain
 from .power import mean_power, peak_magnitude
 from .powerup import Corner, simulate
 from .probes import netlist_name
-from .residue import phase1_states, residue
+from .residue import phase1_levels, phase1_states, residue
 from .waveform import MeasurementError, read_wrdata
 
 CYCLES = 128
@@ -33,6 +33,12 @@ CLOCK_START = 225e-6
 RESET_RELEASE = 250e-6
 START_AT = 262.5e-6
 CONVERSION_START = 280e-6
+
+# Swing margin
+# The comparator's offset limit of 18 mV and twice the 12.9 mV sigma of vcm
+# under mismatch, by which the integrator's swing can move in a mismatch
+# sample (error budget, Section 4).
+SWING_MARGIN = 0.044
 
 # Solver
 # At the default charge tolerance of 10 fC the whole circuit stalls ngspice
@@ -158,9 +164,13 @@ def main():
         print(f"model_residue_mv = {abs(difference) * 1e3:.4g}")
         print(f"model_residue_transfer = {index}")
         print(f"state_end_mv = {states[-1] * 1e3:.5g}")
-        window = [value for when, value in zip(time, wave["out"]) if release <= when <= release + CYCLES * PERIOD]
-        print(f"out_low_v = {min(window):.5g}")
-        print(f"out_high_v = {max(window):.5g}")
+        # OTA gain over the settled outputs, widened by the swing margin
+        levels = phase1_levels(time, wave["clk"], wave["out"], release, CYCLES, corner.vddd)
+        gain, where = swing_gain(corner, min(levels) - SWING_MARGIN, max(levels) + SWING_MARGIN)
+        print(f"out_low_v = {min(levels):.5g}")
+        print(f"out_high_v = {max(levels):.5g}")
+        print(f"ota_swing_gain_db = {20 * math.log10(gain):.4g}")
+        print(f"ota_swing_gain_at_v = {where:.4g}")
 
         print(f"count_transistors = {count}")
         print(f"count_error = {count - model_count}")

@@ -8,9 +8,11 @@ from pathlib import Path
 
 from .convert import CHARGE_TOLERANCES, COUNT_PINS, PERIOD, WAVES, conversion_deck
 from .count import done_edges, ones, pins_count, reset_release, transfer_bits
-from .integrator import phase_one_states, states_line
+from .model import steered_states
+from .parameters import block_runs
 from .power import mean_power
 from .powerup import Corner, simulate
+from .residue import phase1_states, residue
 from .waveform import MeasurementError, read_wrdata
 
 # The Makefile builds the co-simulated controller for this length.
@@ -44,8 +46,8 @@ IDLE_FROM = START_AT - 2 * PERIOD
 #   vddd_power_uw     mean vddd power over the transfers: the logic drivers of sel and
 #                     int_rst, which drive the clock generator's gates and their wire
 #                     loads; the co-simulated controller and its bridges draw nothing
-# The integrator states, v(out) - v(vcm) at the end of each phase 1 from the
-# reset state on, are printed as one list line in millivolts.
+#   model_residue_mv  largest difference of the integrator state, v(out) - v(vcm) at
+#                     the end of each phase 1, from the model's with the same decisions
 
 
 def figures(time, wave, supply):
@@ -58,7 +60,7 @@ def figures(time, wave, supply):
     on_pins = pins_count(time, [wave[pin] for pin in COUNT_PINS], finish + PERIOD / 4, supply)
     idle = mean_power(time, wave["vdda"], wave["idda"], IDLE_FROM, START_AT)
     logic = mean_power(time, wave["vddd"], wave["iddd"], release, release + CYCLES * PERIOD)
-    states = phase_one_states(time, wave["clk"], wave["out"], wave["vcm"], release, CYCLES, supply)
+    states = phase1_states(time, wave["clk"], wave["out"], wave["vcm"], release, CYCLES, supply)
     found = [("done_edges", edges), ("count_transistors", count), ("count_pins", on_pins),
              ("pins_less_sel", on_pins - count), ("idle_power_uw", idle * 1e6), ("vddd_power_uw", logic * 1e6)]
     return found, bits, states
@@ -89,7 +91,15 @@ def main():
         for name, value in found:
             print(f"{name} = {value:.6g}")
         print(f"transfers of the transistors: {''.join(map(str, bits))}")
-        print(states_line(states))
+
+        # Model with its parameters from block runs, steered by the same decisions
+        runs, _ = block_runs(corner)
+        modelled = steered_states(runs.parameters(corner.temp), corner.temp, bits)
+        index, difference = residue(states, modelled)
+        print(f"model_residue_mv = {abs(difference) * 1e3:.4g}")
+        print(f"model_residue_transfer = {index}")
+        print("states of the transistors, mV: " + " ".join(f"{state * 1e3:.4f}" for state in states))
+        print("states of the model, mV:       " + " ".join(f"{state * 1e3:.4f}" for state in modelled))
     except (MeasurementError, subprocess.TimeoutExpired, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

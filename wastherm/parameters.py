@@ -257,16 +257,16 @@ def swing_gain(corner, low, high, step=5e-3):
     voltages = powered_state(corner, BLOCKS)
     vcm = voltages["v(vcm)"]
     control = f"""
-.option reltol=1e-7 vntol=1e-12
+.option reltol=1e-7 vntol=1e-12 rshunt=1e15
 .control
-dc vinject {vcm - high - 2 * step:.6f} {vcm - low + step / 2:.6f} {step:g}
+dc vinject {vcm - high - 8 * step:.6f} {vcm - low + step / 2:.6f} {step:g}
 let error_v = v(inn) - v(vcm)
 wrdata ota_swing.dat v(out) error_v
 .endc
 """
     simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
     _, columns = read_wrdata(corner.folder / "ota_swing.dat", ["out", "error"])
-    points = list(zip(columns["out"], columns["error"]))[2:]
+    points = list(zip(columns["out"], columns["error"]))[8:]
     gains = []
     for (out_before, error_before), (out_after, error_after) in zip(points, points[1:]):
         if not low - step <= (out_before + out_after) / 2 <= high + step:

@@ -18,6 +18,13 @@ def phase1_states(time, clock, out, vcm, release, cycles, supply, before=BEFORE_
     starts the first transfer, as for the transfer bits. Transfer k ends at
     the fall of clk, and its state is read just before rising edge k + 1.
     """
+    outs = phase1_levels(time, clock, out, release, cycles, supply, before)
+    references = phase1_levels(time, clock, vcm, release, cycles, supply, before)
+    return [level - reference for level, reference in zip(outs, references)]
+
+
+def phase1_levels(time, clock, wave, release, cycles, supply, before=BEFORE_EDGE):
+    """A waveform at the end of the phase 1 after each of the first transfers."""
     edges = crossings(time, clock, supply / 2)
     if len(edges) < 2:
         raise MeasurementError("the clock has fewer than two rising edges")
@@ -27,7 +34,7 @@ def phase1_states(time, clock, out, vcm, release, cycles, supply, before=BEFORE_
     edges = [edge for edge in edges if edge >= release - period / 4]
     if len(edges) < cycles + 1:
         raise MeasurementError(f"only {len(edges)} rising clock edges after the reset release, {cycles + 1} needed")
-    return [value_at(time, out, edge - before) - value_at(time, vcm, edge - before) for edge in edges[1:cycles + 1]]
+    return [value_at(time, wave, edge - before) for edge in edges[1:cycles + 1]]
 
 
 def residue(measured, modelled):
