@@ -18,6 +18,9 @@ xmtail tail vbp vdda vdda sg13_lv_pmos w=0.75u l=1u
 xmvcm1 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
 xmvcm2 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
 xmvcm3 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
+xmvcm4 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
+xmvcm5 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
+xmvcm6 tail vbp vdda vdda sg13_lv_pmos w=0.32u l=1u
 xmcasa tail vcp cascode vdda sg13_lv_pmos w=4u l=1u
 xmcasb tail vcp cascode vdda sg13_lv_pmos w=4u l=1u
 

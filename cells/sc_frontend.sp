@@ -90,24 +90,35 @@ XRLN  rs_late rs   vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 * Common-mode reference
 * ------------------------------------------------------------------------------
 
-* Three PTAT copies at the core mirror's length, 230 nA at tt. Being narrow,
+* Six PTAT copies at the core mirror's length, 460 nA at tt. Being narrow,
 * each gives relatively less current when slow and more when fast, which
-* offsets the threshold spread of the diode below. The current is three times
+* offsets the threshold spread of the diode below. The current is six times
 * that which sets the voltage alone, so that vcm settles within a phase from
-* the charge that the top plates draw at each phase edge.
+* the charge that the top plates and the comparator's precharge draw at each
+* phase edge (design failure note "vcm not settled within a phase").
 XMV1  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
 XMV2  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
 XMV3  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
+XMV4  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
+XMV5  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
+XMV6  vcm  vbp   vdda vdda sg13_lv_pmos w=0.32u l=1u ng=1
 
-* Self-cascode diode, three slices. The long bottom device sets a PTAT drop
-* under the wide top device, which offsets the threshold spread of the top
-* device across the corners.
+* Self-cascode diode, six slices. The long bottom devices set a drop that
+* rises with temperature under the wide top devices, which lifts vcm at
+* ff_hot, where the OTA's output cascode needs it (design failure note "OTA
+* gain lost at the bottom of the swing").
 XMVT1 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
 XMVT2 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
 XMVT3 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
+XMVT4 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
+XMVT5 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
+XMVT6 vcm  vcm   vmid vssa sg13_lv_nmos w=10u  l=0.5u ng=1
 XMVB1 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
 XMVB2 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
 XMVB3 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
+XMVB4 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
+XMVB5 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
+XMVB6 vmid vcm   vssa vssa sg13_lv_nmos w=0.15u l=32u ng=1
 
 * decoupling, 0.2 pF
 XCD   vcm  vssa  cap_cmim w=11.5u l=11.5u

@@ -41,20 +41,20 @@ Untrimmed, an OTA offset reads as a ΔVBE error, so 1 mV is about 5.5 °C at 0.1
 3. Trimmed reading
 ==================
 
-The two-point trim at 10 and 75 °C removes a shift of the count and a change of its slope. The error after trim is ±2.0 °C. Quantisation takes 0.8 °C at the ends of the range, and curvature with α = 9 and the OTA's finite gain take 0.1 °C (Wastherm architecture, section 5), which leaves 1.1 °C.
+The two-point trim at 10 and 75 °C removes a shift of the count and a change of its slope. The error after trim is ±2.0 °C. Quantisation takes up to one count, 0.8 °C, and curvature with α = 9 and the OTA's finite gain take 0.1 °C, which leaves 1.1 °C. Both are in the model, so the trim bench's worst reading error holds them.
 
 A constant V_os adds to ΔVBE, which is linear in temperature, and the trim removes it. It also raises the denominator of μ by (α − 1)·V_os, which lowers the counts per kelvin by the factor 1/(1 + (α − 1)·V_os/D). A fixed quantisation step then spans more of a kelvin, so the quantisation error at the ends grows by 0.8 °C·(α − 1)/D = 5.7 °C per volt of V_os. A hand model of μ from the equation above, with VBE of Qb from the ratio bench at ss_cold (0, 27 and 85 °C) and ΔVBE proportional to temperature, moves the curvature residual after trim from 0.040 °C at V_os = 0 to 0.019 °C at 20 mV, so that term needs no share. The drift of V_os with temperature is removed by the trim only where it is a straight line. Over twelve mismatch samples at tt, V_os at 27 °C lies within 8.8 µV of the line through its values at 0 and 85 °C, which is 0.05 °C (signoff sim ota_offset, --samples 12, at 0, 27 and 85 °C, schematic, one sample stalled at 0 °C and is left out).
 
-A constant V_c shifts every count by the same fraction of a count, which the trim removes completely. V_c instead moves the integrator's swing, which centres on vcm + V_c. In the conversion of the first landing's review (tt, 27 °C, schematic) the output stays within −0.11 to +0.10 V of vcm, and vcm is 0.4045 V (ota_offset bench, tt, schematic). The OTA's output range begins at 0.25 V (Wastherm architecture, section 5), which leaves 44.5 mV below the swing. Under mismatch vcm itself has a sigma of 12.9 mV (ota_offset, tt, 12 samples, schematic).
+A constant V_c shifts every count by the same fraction of a count, which the trim removes completely. V_c instead moves the integrator's swing, which centres on vcm + V_c. Under mismatch vcm itself has a sigma of 12.9 mV (ota_offset, tt, 12 samples, schematic). The OTA must therefore keep its gain from 18 + 2·12.9 = 44 mV below the lowest settled output of a conversion with nominal devices to 44 mV above the highest, which the ota_swing_gain row holds at 70 dB or more.
 
 The budget is listed in the following table.
 
 +----------------------------------------------+---------+-----------------------------------------------+
 | Share                                        | Error   | Source                                        |
 +==============================================+=========+===============================================+
-| Quantisation at the ends of the range        | 0.8 °C  | Wastherm architecture, section 5              |
+| Quantisation at the ends of the range        | 0.8 °C  | one count, in the model                       |
 +----------------------------------------------+---------+-----------------------------------------------+
-| Curvature and finite OTA gain                | 0.1 °C  | Wastherm architecture, section 5              |
+| Curvature and finite OTA gain                | 0.1 °C  | in the model                                  |
 +----------------------------------------------+---------+-----------------------------------------------+
 | OTA offset, slope change                     | 0.1 °C  | 5.7 °C per volt, so at most 17 mV             |
 +----------------------------------------------+---------+-----------------------------------------------+
@@ -76,13 +76,30 @@ Each mismatch row holds every one of 12 fixed-seed samples at tt, 1.2 V and 27 �
 +================================+==================+============================================================+
 | ota_offset                     | ±17 mV           | 0.1 °C of the trimmed reading at 5.7 °C per volt           |
 +--------------------------------+------------------+------------------------------------------------------------+
-| comparator_offset              | ±18 mV           | the 44.5 mV below the integrator's swing, less twice the   |
-|                                |                  | 12.9 mV sigma of vcm                                       |
+| comparator_offset              | ±18 mV           | with twice the 12.9 mV sigma of vcm, the 44 mV margin of   |
+|                                |                  | the OTA's gain beyond the integrator's swing               |
 +--------------------------------+------------------+------------------------------------------------------------+
 | startup_mismatch_settle        | at most 200 µs   | the specification's power_up limit                         |
 +--------------------------------+------------------+------------------------------------------------------------+
 | startup_mismatch_release       | at most 0.5 nA   | the startup_release limit, since leakage into CB shifts    |
 |                                |                  | ΔVBE by I_leak/(I·ln 8)                                    |
++--------------------------------+------------------+------------------------------------------------------------+
+
+The rows that hold the transistors to the model take their limits as follows. A difference between the integrator state of the transistors and the model's that grows by ε every transfer is 1024·ε after a full conversion. One count exchanges a ΔVBE transfer for a VBE transfer, which moves the output by (α·ΔVBE + VBE)/10 = 111.5 mV at tt and 27 °C, so a quarter count is 27.9 mV, ε is 27.2 µV and 128 transfers leave 3.5 mV. The rows are listed in the following table.
+
++--------------------------------+------------------+------------------------------------------------------------+
+| Row                            | Limit            | Reason                                                     |
++================================+==================+============================================================+
+| model_residue                  | at most 3.5 mV   | a quarter count of 1024 cycles, after 128 transfers        |
++--------------------------------+------------------+------------------------------------------------------------+
+| first_conversion_residue       | at most 0.44 mV  | the same, after the 16 transfers of the first conversion   |
++--------------------------------+------------------+------------------------------------------------------------+
+| ota_swing_gain                 | at least 70 dB   | the OTA's gain at vcm that the model's finite-gain term    |
+|                                |                  | takes, held over the swing of a conversion with the 44 mV  |
+|                                |                  | margin of Section 3                                        |
++--------------------------------+------------------+------------------------------------------------------------+
+| summing_junction_leak          | at most 0.2 pA   | 0.2 pA for 10 µs on C_int is 8 µV a transfer, a third of   |
+|                                |                  | ε, before any of it enters the model                       |
 +--------------------------------+------------------+------------------------------------------------------------+
 
 The start-up bench under mismatch finds the injector in the core's netlist as the one PMOS whose channel joins vdda and the collector of Qb, and reads its drain current there. MOS devices are renumbered after extraction while the npn13G2 units keep their names, so the same search serves the extracted core. The injector current is the largest magnitude from 200 to 400 µs after the supply ramp starts.

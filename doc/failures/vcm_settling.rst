@@ -15,4 +15,4 @@ At each phase edge the top plates that vcm holds draw the charge of their bottom
 3. Fix
 ======
 
-The generator runs three times the current in three slices of the original devices, with the long bottom devices of the diode at 32 µm. vcm now settles within a few µV at the end of each phase. The longer bottom devices also lift vcm to 0.47, 0.50 and 0.49 V at tt, ss_cold and ff_hot (finding R20). The extra 150 nA costs about 0.2 µW at 1.2 V.
+The generator runs six times the current in six slices of the original devices, with the long bottom devices of the diode at 32 µm. The longer bottom devices lift vcm to 0.47, 0.50 and 0.49 V at tt, ss_cold and ff_hot (finding R20), and slow vcm down. With three slices, vcm still ended phase 2 0.048 mV below where it ended phase 1 at ss_cold and 27 °C, and each ΔVBE transfer fell 0.05 mV short of the model. With six it is 0.014 mV, and the integrator follows the model within 0.07 mV over eight transfers there (hand runs of the convert deck, schematic with extracted core). Without the 0.2 pF decoupling and with three slices it was 0.018 mV, but the kicks are larger. The extra 380 nA costs about 0.46 µW at 1.2 V.
