@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wastherm.record import load_config, main, mismatch, row_lines, sample_figures
+from wastherm.record import load_config, main, mismatch, row_lines, sample_figures, worst_value
 from wastherm.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,6 +112,20 @@ def test_mismatch_statistics_pick_the_worst_either_way(tmp_path):
         assert float(cells[4]) == pytest.approx(4.0825, rel=1e-3)
         assert cells[7] == worst
         assert unmet == 1
+
+
+@pytest.mark.parametrize("values, low, high, worst", [
+    ([0.0, 0.5, 0.83, 0.4], None, 2.0, 0.83),
+    ([0.83, 0.4, 0.5, 0.0], None, 2.0, 0.83),
+    ([15.6, 17.1, 16.2], None, 200, 17.1),
+    ([-16.2, 9.8, 18.3], -18, 18, 18.3),
+    ([18.3, 9.8, -16.2], -18, 18, 18.3),
+    ([-17.9, 9.8, 17.0], -18, 18, -17.9),
+    ([70.5, 80.1, 72.0], 70, None, 70.5),
+    ([1.0, 2.0, 3.0, -6.0], None, None, -6.0),
+])
+def test_worst_value_is_the_one_nearest_the_limit(values, low, high, worst):
+    assert worst_value(values, low, high) == worst
 
 
 # -----------------------------------------------------------------------------

@@ -196,6 +196,16 @@ def ramps(logs):
     return table(["Ramp", "Corner", "Status (after_ramp_us at most 200)", "Figures"], lines), unmet
 
 
+def worst_value(values, low=None, high=None):
+    """The value nearest to or farthest beyond the limits, or farthest from the mean where there are none."""
+    if low is None and high is None:
+        mean = statistics.fmean(values)
+        return max(values, key=lambda value: abs(value - mean))
+    margins = [value - low for value in values] if high is None else [high - value for value in values] \
+        if low is None else [min(value - low, high - value) for value in values]
+    return values[min(range(len(values)), key=margins.__getitem__)]
+
+
 def mismatch(config, log, folder, extra):
     """Mean, sigma and worst case of each sampled row, and of extra figures (BENCH.NAME)."""
     rows = load_config(config)
@@ -217,7 +227,7 @@ def mismatch(config, log, folder, extra):
         if len(values) < 2:
             raise MeasurementError(f"{figure}: fewer than two samples gave a value")
         mean = statistics.fmean(values)
-        worst = max(values, key=lambda value: abs(value - mean))
+        worst = worst_value(values, rows[row].get("min") if row else None, rows[row].get("max") if row else None)
         lines.append([figure, row or "", len(values), f"{mean:.5g}", f"{statistics.stdev(values):.4g}",
                       f"{min(values):.5g}", f"{max(values):.5g}", f"{worst:.5g}", limit, status])
     body = table(["Figure", "Row", "Samples", "Mean", "Sigma", "Least", "Greatest", "Worst", "Limit", "Status"], lines)
