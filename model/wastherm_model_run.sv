@@ -14,7 +14,8 @@ module wastherm_model_run;
     logic        sel, int_rst, done, busy;
     logic [10:0] count;
     real         temp_c, vg0, vbe_tr, eta, m, r, tr_c, alpha, cint_ratio, gain, vos, vc, vout;
-    integer      cycles, transfer;
+    integer      cycles, transfer, conversion, file, found;
+    reg [8*1024-1:0] points;
 
     wastherm_model model (
         .clk(clk), .rst_n(rst_n), .start(start),
@@ -27,16 +28,26 @@ module wastherm_model_run;
 
     // Parameters
     // Every parameter must be given, so that a missing one can never run
-    // with a silent default.
+    // with a silent default. A points file of "temp_c vos" lines takes the
+    // place of +temp_c and +vos and runs one conversion a line.
     initial begin
-        if (!$value$plusargs("temp_c=%f", temp_c) || !$value$plusargs("vg0=%f", vg0) ||
+        file = 0;
+        if ($value$plusargs("points=%s", points)) begin
+            file = $fopen(points, "r");
+            if (file == 0) begin
+                $display("error: cannot open the points file %0s", points);
+                $finish;
+            end
+        end
+        if ((file == 0 && (!$value$plusargs("temp_c=%f", temp_c) || !$value$plusargs("vos=%f", vos))) ||
+            !$value$plusargs("vg0=%f", vg0) ||
             !$value$plusargs("vbe_tr=%f", vbe_tr) || !$value$plusargs("eta=%f", eta) ||
             !$value$plusargs("m=%f", m) || !$value$plusargs("r=%f", r) ||
             !$value$plusargs("tr_c=%f", tr_c) || !$value$plusargs("alpha=%f", alpha) ||
             !$value$plusargs("cint_ratio=%f", cint_ratio) || !$value$plusargs("gain=%f", gain) ||
-            !$value$plusargs("vos=%f", vos) || !$value$plusargs("vc=%f", vc) ||
+            !$value$plusargs("vc=%f", vc) ||
             !$value$plusargs("cycles=%d", cycles)) begin
-            $display("error: give +temp_c +vg0 +vbe_tr +eta +m +r +tr_c +alpha +cint_ratio +gain +vos +vc +cycles");
+            $display("error: give +temp_c +vos or +points, and +vg0 +vbe_tr +eta +m +r +tr_c +alpha +cint_ratio +gain +vc +cycles");
             $finish;
         end
         if (gain <= 0.0 || cint_ratio <= 0.0 || r <= 0.0 || cycles < 1 || cycles > 1024) begin
@@ -45,25 +56,45 @@ module wastherm_model_run;
         end
     end
 
-    // Reset and start
+    // Conversions
+    // Each conversion starts from reset at the same phase of the clock, so a
+    // point of a points file converts exactly as a run of its own.
     initial begin
-        #(2.3 * PERIOD) rst_n = 1'b1;
-        @(posedge clk) #(PERIOD / 4) start = 1'b1;
-        @(posedge clk) #(PERIOD / 4) start = 1'b0;
-    end
+        #0;
+        conversion = 0;
+        forever begin
+            if (file != 0) begin
+                found = $fscanf(file, "%f %f\n", temp_c, vos);
+                if (found == -1 && conversion > 0)
+                    $finish;
+                if (found != 2) begin
+                    $display("error: line %0d of the points file is not \"temp_c vos\"", conversion + 1);
+                    $finish;
+                end
+            end else if (conversion > 0) begin
+                $finish;
+            end
+            $display("conversion %0d %.9e %.9e", conversion, temp_c, vos);
 
-    // Transfers
-    // Each bit is read in the middle of its phase 2, as the transistor
-    // measurement does.
-    initial begin
-        transfer = 0;
-        @(negedge int_rst) #(PERIOD / 4);
-        while (transfer < cycles) begin
-            $display("transfer %0d %0d %.9e", transfer, sel, vout);
-            transfer = transfer + 1;
-            @(posedge clk) #(PERIOD / 4);
+            // Reset and start
+            rst_n = 1'b0;
+            @(negedge clk);
+            @(negedge clk) #(0.3 * PERIOD) rst_n = 1'b1;
+            @(posedge clk) #(PERIOD / 4) start = 1'b1;
+            @(posedge clk) #(PERIOD / 4) start = 1'b0;
+
+            // Transfers
+            // Each bit is read in the middle of its phase 2, as the transistor
+            // measurement does.
+            transfer = 0;
+            @(negedge int_rst) #(PERIOD / 4);
+            while (transfer < cycles) begin
+                $display("transfer %0d %0d %.9e", transfer, sel, vout);
+                transfer = transfer + 1;
+                @(posedge clk) #(PERIOD / 4);
+            end
+            conversion = conversion + 1;
         end
-        $finish;
     end
 
 endmodule

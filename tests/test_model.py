@@ -9,7 +9,7 @@ import pytest
 
 from wastherm.core_fit import CoreFit
 from wastherm.count import ones
-from wastherm.model import ModelParameters, parse_transfers, run_model
+from wastherm.model import ModelParameters, parse_conversions, parse_transfers, run_conversions, run_model
 from wastherm.waveform import MeasurementError
 
 CORE = CoreFit(vg0=0.979, vbe_tr=0.6236, eta=4.26, m=1.0, r=1.057, tr=27.0, vbe_residual=0.0, dvbe_residual=0.0)
@@ -107,3 +107,44 @@ def test_short_or_garbled_output_is_refused():
         parse_transfers("transfer 0 x 0.0\n", 1)
     with pytest.raises(MeasurementError):
         parse_transfers("transfer 1 0 0.0\n", 1)
+
+
+# -----------------------------------------------------------------------------
+# Many conversions in one run
+# -----------------------------------------------------------------------------
+
+def test_points_run_converts_as_single_runs():
+    # unequal offsets, a low gain and a comparator offset, so any state left
+    # over from the conversion before would show
+    points = [(replace(TYPICAL, gain=300.0, vc=0.004, vos=vos), temperature)
+              for vos, temperature in ((0.003, 85.0), (-0.002, 0.0), (0.0, 42.25))]
+    together = run_conversions(points, 1024)
+    assert len(together) == 3
+    for (parameters, temperature), (bits, outputs) in zip(points, together):
+        assert (bits, outputs) == run_model(parameters, temperature, 1024)
+    assert ones(together[0][0], 1024) > ones(together[2][0], 1024) > ones(together[1][0], 1024)
+
+
+def test_points_that_differ_in_more_than_offset_are_refused():
+    with pytest.raises(MeasurementError, match="differ"):
+        run_conversions([(TYPICAL, 10.0), (replace(TYPICAL, gain=1e3), 20.0)], 8)
+
+
+def test_no_points_are_refused():
+    with pytest.raises(MeasurementError, match="no points"):
+        run_conversions([], 8)
+
+
+def test_conversions_out_of_step_are_refused():
+    text = "conversion 0 1.0e+01 0.0\ntransfer 0 0 0.0\nconversion 1 2.5e+01 0.0\ntransfer 0 1 0.0\n"
+    assert parse_conversions(text, [10.0, 25.0], 1) == [([0], [0.0]), ([1], [0.0])]
+    with pytest.raises(MeasurementError, match="asked"):
+        parse_conversions(text, [10.0, 20.0], 1)
+    with pytest.raises(MeasurementError, match="2 conversions, 3 asked"):
+        parse_conversions(text, [10.0, 25.0, 30.0], 1)
+    with pytest.raises(MeasurementError, match="transfers"):
+        parse_conversions(text, [10.0, 25.0], 2)
+    with pytest.raises(MeasurementError, match="before the first"):
+        parse_conversions("transfer 0 0 0.0\n" + text, [10.0, 25.0], 1)
+    with pytest.raises(MeasurementError, match="stopped"):
+        parse_conversions(text + 'error: line 3 of the points file is not "temp_c vos"\n', [10.0, 25.0], 1)

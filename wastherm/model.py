@@ -3,6 +3,7 @@
 # =============================================================================
 
 import subprocess
+import tempfile
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -47,6 +48,70 @@ def run_model(parameters, temperature, cycles, model=MODEL):
     if done.returncode != 0:
         raise MeasurementError(f"vvp stopped with exit code {done.returncode}: {done.stderr.strip()}")
     return parse_transfers(done.stdout, cycles)
+
+
+def run_conversions(points, cycles, model=MODEL):
+    """(bits, outputs) of a conversion at each (parameters, temperature) point, from one run of the model.
+
+    The points may differ in temperature and V_os alone, which the model
+    takes from a points file. Each conversion starts from reset as a run of
+    its own does.
+    """
+    model = Path(model)
+    if not model.is_file():
+        raise MeasurementError(f"{model} is missing; run make")
+    points = list(points)
+    if not points:
+        raise MeasurementError("no points to convert at")
+    common = None
+    lines = []
+    for parameters, temperature in points:
+        arguments = parameters.arguments(temperature)
+        lines.append(f"{arguments.pop('temp_c'):.12g} {arguments.pop('vos'):.12g}")
+        if common is None:
+            common = arguments
+        elif arguments != common:
+            raise MeasurementError("the points of one model run differ in more than temperature and V_os")
+
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "points.txt"
+        path.write_text("\n".join(lines) + "\n")
+        command = ["vvp", "-n", str(model), *(f"+{name}={value:.12g}" for name, value in common.items()),
+                   f"+cycles={cycles}", f"+points={path}"]
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120 + len(points))
+    if done.returncode != 0:
+        raise MeasurementError(f"vvp stopped with exit code {done.returncode}: {done.stderr.strip()}")
+    return parse_conversions(done.stdout, [temperature for _, temperature in points], cycles)
+
+
+def parse_conversions(text, temperatures, cycles):
+    """(bits, outputs) of each conversion of a points run, checked against the temperatures asked."""
+    found, chunk = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["error:"]:
+            raise MeasurementError("the model stopped: " + line)
+        if words[:1] == ["conversion"]:
+            if len(words) != 4:
+                raise MeasurementError(f"unreadable model line '{line}'")
+            found.append((words, chunk := []))
+        elif words[:1] == ["transfer"]:
+            if not found:
+                raise MeasurementError(f"model transfer before the first conversion: '{line}'")
+            chunk.append(line)
+    if len(found) != len(temperatures):
+        raise MeasurementError(f"the model made {len(found)} conversions, {len(temperatures)} asked")
+    results = []
+    for index, ((words, chunk), temperature) in enumerate(zip(found, temperatures)):
+        try:
+            number, converted = int(words[1]), float(words[2])
+        except ValueError:
+            raise MeasurementError(f"unreadable model line '{' '.join(words)}'") from None
+        if number != index or abs(converted - temperature) > 1e-9 * max(1.0, abs(temperature)):
+            raise MeasurementError(f"model conversion {number} at {converted:g} °C, conversion {index} "
+                                   f"at {temperature:g} °C asked")
+        results.append(parse_transfers("\n".join(chunk), cycles))
+    return results
 
 
 def parse_transfers(text, cycles):

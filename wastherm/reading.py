@@ -5,19 +5,28 @@
 import sys
 
 from .count import ones
-from .model import describe, run_model
-from .parameters import SWEEP, block_runs
+from .model import describe, run_conversions
+from .parameters import block_runs
 from .powerup import Corner
 from .trim import two_point_trim, worst_error
 from .waveform import report
 
 CYCLES = 1024
 
+# The reading error is a sawtooth with a period of one count, about 0.7 C.
+# Between two count steps it falls by 1 C for every degree, so the grid reads
+# the worst error low by at most its step. A 5 C grid sampled the sawtooth at
+# arbitrary phases.
+STEP = 0.25
+GRID = [index * STEP for index in range(round(85 / STEP) + 1)]
 
-def conversions(runs, core, temperatures=SWEEP, cycles=CYCLES):
-    """(temperature, ones count) of a full model conversion at each temperature."""
-    return [(temperature, ones(run_model(runs.parameters(temperature, core), temperature, cycles)[0], cycles))
-            for temperature in temperatures]
+
+def conversions(runs, core, temperatures=GRID, cycles=CYCLES):
+    """(temperature, ones count) of a full model conversion at each temperature, in one run of the model."""
+    temperatures = list(temperatures)
+    results = run_conversions([(runs.parameters(temperature, core), temperature) for temperature in temperatures],
+                              cycles)
+    return [(temperature, ones(bits, cycles)) for temperature, (bits, _) in zip(temperatures, results)]
 
 
 def write_table(path, points, trim):
