@@ -35,7 +35,7 @@ def test_linear_count_reads_back_exactly():
 def test_count_fraction_trims_alike():
     cycles = 1024
     sweep = [(temperature, linear_count(temperature) / cycles) for temperature in (0, 10, 40, 75, 85)]
-    line = two_point_trim(sweep)
+    line = two_point_trim(sweep, full_scale=1)
     assert line.reading(linear_count(40) / cycles) == pytest.approx(40)
     assert line.slope == pytest.approx(cycles / 1.5)
 
@@ -87,6 +87,41 @@ def test_missing_or_garbled_trim_fails(points):
         two_point_trim(points)
 
 
+@pytest.mark.parametrize("count", [5000, 1025, 1024.5, -1, -0.5])
+def test_count_outside_the_conversion_is_refused(count):
+    # 5000 would read 3204 °C from this line without the check
+    line = two_point_trim([(10, 430), (75, 523)])
+    with pytest.raises(MeasurementError, match="outside the conversion's range of 0 to 1024"):
+        line.reading(count)
+
+
+def test_counts_at_both_ends_of_the_range_read():
+    line = two_point_trim([(10, 430), (75, 523)])
+    assert line.reading(0) == pytest.approx(10 - 430 * 65 / 93)
+    assert line.reading(1024) == pytest.approx(10 + 594 * 65 / 93)
+
+
+@pytest.mark.parametrize("points", [[(10, 430), (75, 1100)], [(10, -3), (75, 523)]])
+def test_trim_count_outside_the_conversion_fails(points):
+    with pytest.raises(MeasurementError, match="outside the conversion's range"):
+        two_point_trim(points)
+
+
+def test_fraction_trim_refuses_a_ones_count():
+    line = two_point_trim([(10, 0.42), (75, 0.51)], full_scale=1)
+    assert line.reading(0.51) == pytest.approx(75)
+    with pytest.raises(MeasurementError, match="range of 0 to 1"):
+        line.reading(430)
+    with pytest.raises(MeasurementError, match="range of 0 to 1"):
+        two_point_trim([(10, 430), (75, 523)], full_scale=1)
+
+
+@pytest.mark.parametrize("full_scale", [0, -1024, math.nan, None])
+def test_garbled_full_scale_fails(full_scale):
+    with pytest.raises(MeasurementError):
+        two_point_trim([(10, 430), (75, 523)], full_scale=full_scale)
+
+
 def test_doubled_trim_point_fails():
     with pytest.raises(MeasurementError, match="different counts"):
         two_point_trim([(10, 430), (10, 431), (75, 625)])
@@ -99,8 +134,8 @@ def test_equal_trim_temperatures_fail():
 
 def test_worst_error_keeps_sign_and_place():
     # readings in error by +0.9 at 85 °C, -1.2 at 0 °C and +0.1 at 40 °C
-    line = Trim(1.0, 0.0)
-    points = [(85, 85.9), (0, -1.2), (40, 40.1)]
+    line = Trim(1.0, -10.0)
+    points = [(85, 95.9), (0, 8.8), (40, 50.1)]
     worst = worst_error(line, points)
     assert worst.error == pytest.approx(-1.2)
     assert worst.temperature == 0
