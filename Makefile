@@ -174,5 +174,8 @@ noise: all
 	    --note "kT/C is computed from the capacitance of the kit's cap_cmim at this corner." \
 	    --note "Wide band: sample-to-sample noise, averaged over the transfers of a conversion. Low band: common to every sample of a conversion." \
 	    --note "The reading noise takes each wide band with twice its kT/C, over 1024(1 - mu) dVBE and 1024 mu VBE transfers, plus the low bands whole." \
-	    --note "The OTA's own noise is not included." \
+	    --note "The OTA's noise is read at the summing node against vcm, in unity feedback through the integrator reset, which errs high against a transfer." \
+	    --note "It enters each transfer as the OTA's offset does, alpha-weighted on dVBE transfers, its wide band averaged and its low band whole." \
+	    --note "Noise below 1 Hz, the OTA's flicker noise among it, is left out: it moves successive readings together, as a drift that the trim does not remove." \
+	    --note "The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included." \
 	    tt=$(SWEEPS)/noise.log

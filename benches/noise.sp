@@ -142,6 +142,25 @@ let vbe_wide_uv = 1e6 * {$wide_plot}.onoise_total
 echo "vbe_noise_low_uv = $&vbe_low_uv"
 echo "vbe_noise_uv = $&vbe_wide_uv"
 
+* OTA, phase 2
+* The summing node against vcm, with the OTA in unity feedback through the
+* reset, carries the OTA's input-referred noise up to the loop's bandwidth,
+* and the loop limits it above. vcm's own noise, which the summing node
+* follows, drops out of the difference as it does from a transfer, whose top
+* plates sample and give up their charge against vcm. A transfer feeds back
+* less than all of the output, so this errs high. The devices are not
+* separated, because ngspice's summary per device gives OSDI devices shares
+* larger than the total.
+noise v(summing, vcm) vnoise_input dec 20 1 48.8
+set low_plot = $curplot
+noise v(summing, vcm) vnoise_input dec 20 48.8 $band_hz
+set wide_plot = $curplot
+setplot $op_plot
+let ota_low_uv = 1e6 * {$low_plot}.onoise_total
+let ota_wide_uv = 1e6 * {$wide_plot}.onoise_total
+echo "ota_noise_low_uv = $&ota_low_uv"
+echo "ota_noise_uv = $&ota_wide_uv"
+
 * Count slope
 * mu = alpha*dVBE / (VBE + alpha*dVBE), from operating points 5 K either side
 let cold = kelvin - 273.15 - 5
@@ -169,8 +188,11 @@ echo "ktc_vbe_uv = $&ktc_vbe_uv"
 * Reading noise
 * Of 1024 cycles, 1024*(1 - mu) transfer dVBE and 1024*mu transfer VBE.
 * Each sample's noise is referred to mu through its sensitivity, the wide
-* band and kT/C are averaged over the transfers, and the two paths are taken
-* as independent. The OTA's own noise is not included.
+* band and kT/C are averaged over the transfers, and the paths are taken as
+* independent. The OTA's noise at the end of a transfer enters as V_os does,
+* alpha*v on a dVBE transfer and v on a VBE transfer in units of C_u, and
+* moves the count by that charge over VBE + alpha*dVBE. Its low band is common
+* to every transfer of a conversion.
 let mu_here = alpha * dvbe_v / (vbe_v + alpha * dvbe_v)
 let span = (vbe_v + alpha * dvbe_v)^2
 let per_dvbe = alpha * vbe_v / span
@@ -179,9 +201,15 @@ let dvbe_transfers = 1024 * (1 - mu_here)
 let vbe_transfers = 1024 * mu_here
 let dvbe_var = (dvbe_wide_uv^2 + 2 * ktc_dvbe_uv^2) / dvbe_transfers + dvbe_low_uv^2
 let vbe_var = (vbe_wide_uv^2 + 2 * ktc_vbe_uv^2) / vbe_transfers + vbe_low_uv^2
-let mu_noise = 1e-6 * sqrt(per_dvbe^2 * dvbe_var + per_vbe^2 * vbe_var)
+let core_var = per_dvbe^2 * dvbe_var + per_vbe^2 * vbe_var
+let ota_wide_charge = sqrt(alpha^2 * dvbe_transfers + vbe_transfers) * ota_wide_uv
+let ota_low_charge = (alpha * dvbe_transfers + vbe_transfers) * ota_low_uv
+let ota_var = (ota_wide_charge^2 + ota_low_charge^2) / (1024 * (vbe_v + alpha * dvbe_v))^2
+let ota_count_noise = 1024 * 1e-6 * sqrt(ota_var)
+let mu_noise = 1e-6 * sqrt(core_var + ota_var)
 let count_noise = 1024 * mu_noise
 let reading_noise_c = mu_noise / mu_per_kelvin
+echo "ota_count_noise = $&ota_count_noise"
 echo "count_noise = $&count_noise"
 echo "reading_noise_c = $&reading_noise_c"
 .endc

@@ -44,9 +44,12 @@ NOISE = [
     ("vbe_band_mhz",      "MHz",        "end of the wide band on VBE, 1/(4·R_on·C_u)"),
     ("vbe_noise_uv",      "µV rms",     "VBE noise, 48.8 Hz to the end of its wide band"),
     ("vbe_noise_low_uv",  "µV rms",     "VBE noise, 1 to 48.8 Hz"),
+    ("ota_noise_uv",      "µV rms",     "OTA noise at the summing node, 48.8 Hz to the end of the VBE wide band"),
+    ("ota_noise_low_uv",  "µV rms",     "OTA noise at the summing node, 1 to 48.8 Hz"),
     ("ktc_dvbe_uv",       "µV rms",     "kT/C of one sampling of α·C_u"),
     ("ktc_vbe_uv",        "µV rms",     "kT/C of one sampling of C_u"),
     ("counts_per_kelvin", "",           "count slope of a 1024-cycle conversion"),
+    ("ota_count_noise",   "counts rms", "the OTA's share of the count noise"),
     ("count_noise",       "counts rms", "estimated noise of a 1024-cycle count"),
     ("reading_noise_c",   "°C rms",     "estimated noise of one reading"),
 ]
