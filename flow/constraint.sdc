@@ -31,6 +31,16 @@ set_input_delay  -clock clk -min 0.0                     $inputs
 set_output_delay -clock clk -max [expr {0.20 * $clk_period}] $outputs
 set_output_delay -clock clk -min 0.0                     $outputs
 
+# sel and int_rst feed the clock generator, which closes the phase-2 switches
+# one non-overlap after the rising clk edge, so both must settle within it.
+# The shortest non-overlap is 105 ns (clockgen_nonoverlap at ff_hot, CI
+# sign-off run of 2026-12-26, schematic), which leaves them the period less
+# 105 ns of output delay. The non-overlap counts from the bottom-plate
+# switches opening, at least 13.9 ns after the edge (clockgen_bottom_plate in
+# the same run), which covers the select inverters inside the clock generator.
+set clockgen_window 105.0
+set_output_delay -clock clk -max [expr {$clk_period - $clockgen_window}] [get_ports {sel int_rst}]
+
 # ------------------------------------------------------------------------------
 # Derates
 # ------------------------------------------------------------------------------
