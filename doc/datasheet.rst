@@ -196,14 +196,14 @@ The ΔVBE residual comes from the density ratio, which rises by about 3 % from 0
 4.3 Trimmed reading
 -------------------
 
-The trim bench converts with the model for 1024 cycles at every 5 °C from 0 to 85 °C, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Its figures with nominal devices are given in the following table, from the CI sign-off run of 2026-12-26 (model, parameters from the extracted core and the schematics of the other blocks).
+The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from ``signoff sim signoff/wastherm.toml trim`` at each corner (model, parameters from the extracted core and the schematics of the other blocks). Each run took 40 to 48 s on one core, most of it in the block runs.
 
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Figure                             | Limit     | tt        | ss_cold   | ff_hot    |
 +====================================+===========+===========+===========+===========+
-| Worst reading error after trim,    | ±2.0 °C   | +0.48 °C  | +0.43 °C  | +0.53 °C  |
-| 0 to 85 °C                         | (stretch  | at 85 °C  | at 35 °C  | at 15 °C  |
-|                                    | ±1.0 °C)  |           |           |           |
+| Worst reading error after trim,    | ±2.0 °C   | +0.51 °C  | +0.52 °C  | +0.60 °C  |
+| 0 to 85 °C                         | (stretch  | at 71 °C  | at        | at        |
+|                                    | ±1.0 °C)  |           | 82.25 °C  | 5.25 °C   |
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Ones count at 0 °C                 |           | 416       | 414       | 417       |
 +------------------------------------+-----------+-----------+-----------+-----------+
@@ -212,7 +212,9 @@ The trim bench converts with the model for 1024 cycles at every 5 °C from 0 to 
 | Trim slope, one count              |           | 0.699 °C  | 0.707 °C  | 0.691 °C  |
 +------------------------------------+-----------+-----------+-----------+-----------+
 
-Under mismatch, the 12 fixed-seed samples of the same run at tt read within 0.65 °C (worst sample 6). The reading error is shown in the following figure, for each corner and each of the 12 samples.
+On the 5 °C grid of the CI sign-off run of 2026-12-26 the same parameters read +0.48, +0.43 and +0.53 °C, because that grid met the sawtooth of one count at arbitrary phases.
+
+Under mismatch, the 12 fixed-seed samples of that CI run at tt read within 0.65 °C on its 5 °C grid (worst sample 6). The reading error is shown in the following figure, for each corner and each of the 12 samples.
 
 .. image:: reading_error.png
 
@@ -251,9 +253,9 @@ The spread under device mismatch is given in the following table, from 200 fixed
 5. Resolution
 =============
 
-The noise of a reading is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise of VBE and ΔVBE comes from a .noise analysis of the core with its real loads (front end, OTA and comparator), at the static operating point of the phase in which each voltage is sampled. The kT/C noise is computed from the kit's capacitance of the sampling capacitors.
+The noise of a reading is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise of VBE and ΔVBE comes from a .noise analysis of the core with its real loads (front end, OTA and comparator), at the static operating point of the phase in which each voltage is sampled. The kT/C noise is computed from the kit's capacitance of the sampling capacitors. The OTA's noise is read in the same deck at the summing node against vcm, with the OTA in unity feedback through the integrator reset and biased from the core as in the integrator. Up to the loop's bandwidth this is its input-referred noise, and the loop limits it above. A transfer feeds back less than all of the output, so the estimate errs high. vcm's own noise, which the summing node follows, drops out of the difference.
 
-The incremental loop weighs every transfer of a conversion equally, so the count follows the mean of the sampled voltages. Noise that changes from cycle to cycle is averaged over the 1024·(1 − μ) transfers of ΔVBE and the 1024·μ transfers of VBE, and its variance falls with their number. Noise slower than 1/(2·10.24 ms) = 48.8 Hz is common to all samples of a conversion and is taken whole. Noise below 1 Hz is left out, because it moves successive readings together as a drift. The wide band of each voltage ends at the noise bandwidth of its sampling capacitor with the on-resistance of its switches. Each transfer takes kT/C twice (sampling and transfer), and the total is referred to the reading through the sensitivity of μ and the count slope at the operating point.
+The incremental loop weighs every transfer of a conversion equally, so the count follows the mean of the sampled voltages. Noise that changes from cycle to cycle is averaged over the 1024·(1 − μ) transfers of ΔVBE and the 1024·μ transfers of VBE, and its variance falls with their number. Noise slower than 1/(2·10.24 ms) = 48.8 Hz is common to all samples of a conversion and is taken whole. Noise below 1 Hz is left out, because it moves successive readings together as a drift. The wide band of each voltage ends at the noise bandwidth of its sampling capacitor with the on-resistance of its switches. Each transfer takes kT/C twice (sampling and transfer), and the total is referred to the reading through the sensitivity of μ and the count slope at the operating point. The OTA's noise enters each transfer as its offset does, as α·v on a ΔVBE transfer and v on a VBE transfer in units of C_u, and moves the count by that charge over VBE + α·ΔVBE. Its low band therefore moves the count by 1024·α·(VBE + ΔVBE)/(VBE + α·ΔVBE)² per volt, about 5000 counts a volt at tt. Its flicker noise below 1 Hz is a drift after the trim, and is not part of the figures.
 
 The figures are given in the following table, from ``make noise`` at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics.
 
@@ -272,19 +274,80 @@ The figures are given in the following table, from ``make noise`` at tt, 1.2 V a
 +----------------------------------------------+------------------+
 | kT/C of one sampling of C_u (24.64 fF)       | 410.1 µV rms     |
 +----------------------------------------------+------------------+
-| Noise of a 1024-cycle count                  | 0.18 counts rms  |
+| OTA noise at the summing node, 1 to 48.8 Hz  | 39.0 µV rms      |
 +----------------------------------------------+------------------+
-| Noise of one reading                         | 0.12 °C rms      |
+| OTA noise at the summing node, 48.8 Hz to    | 382 µV rms       |
+| 270.2 MHz                                    |                  |
++----------------------------------------------+------------------+
+| The OTA's share of the count noise           | 0.21 counts rms  |
++----------------------------------------------+------------------+
+| Noise of a 1024-cycle count                  | 0.27 counts rms  |
++----------------------------------------------+------------------+
+| Noise of one reading                         | 0.18 °C rms      |
 +----------------------------------------------+------------------+
 
-Most of the reading noise comes from the low band of ΔVBE. In a hand run of the same bench at tt, with the noise of each device listed, nearly all of that band came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb. The OTA's own noise is not included in the estimate. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
+The OTA gives 0.21 counts rms and the core and sampling 0.18 counts rms, and both shares come mostly from their low bands. The OTA's low band of 39 µV is common to the 1024 transfers and moves the count by about 0.19 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
 
 The quantisation step of a trimmed reading is one count, 0.691 to 0.707 °C at the three corners (trim bench, Section 4.3), so quantisation alone leaves up to about ±0.7 °C, as much as the worst errors found. The noise of one reading is well below it.
 
 6. Trim
 =======
 
-The count rises almost linearly with temperature, and the two-point trim removes a shift of the count and a change of its slope ("Wastherm offset and start-up budget", Section 3). The die is held at 10 °C and at 75 °C in turn, one conversion is made at each, and the line through the two (temperature, count) points is stored. A reading is then the temperature that the line gives for a count. The counts at the trim points and the counts read later must be of the same kind, either ones counts of 1024 cycles or their fraction of the cycles.
+The count rises almost linearly with temperature, and the two-point trim removes a shift of the count and a change of its slope ("Wastherm offset and start-up budget", Section 3). The die is held at T1 = 10 °C and at T2 = 75 °C in turn, one 1024-cycle conversion is made at each, and the two counts N10 and N75 are stored. A reading is then the temperature that the line through the two points gives for a count N:
+
+.. code-block:: text
+
+    T(N) = T1 + (T2 − T1)·(N − N10) / (N75 − N10) = offset + slope·N
+
+The counts at the trim points and the counts read later must be of the same kind, either ones counts of 1024 cycles or their fraction of the cycles.
+
+6.1 Untrimmed spread
+--------------------
+
+Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch``, model with parameters from the extracted core and the schematics of the other blocks). The reading spread is the count spread times the typical slope of 0.699 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 12.7 % over the same samples).
+
++------------------------------------+------------------+----------------+----------------------+
+| Figure                             | Range            | 3σ             | 3σ as reading        |
++====================================+==================+================+======================+
+| Ones count at 0 °C                 | 370 to 454       | 59.4 counts    | 41.5 °C              |
++------------------------------------+------------------+----------------+----------------------+
+| Ones count at 85 °C                | 500 to 571       | 49.6 counts    | 34.6 °C              |
++------------------------------------+------------------+----------------+----------------------+
+
+The trim is therefore needed on every part, since 3σ of the untrimmed reading is about 20 times the ±2.0 °C limit.
+
+6.2 Trim coefficients and storage
+---------------------------------
+
+The typical coefficients come from the trim bench at tt with nominal devices (``signoff sim signoff/wastherm.toml trim --corner tt``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table.
+
++------------------------------------+------------------+
+| Coefficient                        | tt               |
++====================================+==================+
+| N10, count at 10 °C                | 430              |
++------------------------------------+------------------+
+| N75, count at 75 °C                | 523              |
++------------------------------------+------------------+
+| slope = 65 °C / (N75 − N10)        | 0.6989 °C/count  |
++------------------------------------+------------------+
+| offset = 10 °C − slope·N10         | −290.54 °C       |
++------------------------------------+------------------+
+
+The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lay between 86 and 103 counts over the 200 mismatch samples (the trim slope of 0.631 to 0.756 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
+
+6.3 Accuracy of the trim temperatures
+-------------------------------------
+
+The die temperatures at the two trim points are taken as exactly 10 and 75 °C. When the die is in fact at T1 + δ1 and T2 + δ2, the stored counts belong to those temperatures, and with a count linear in temperature the reading at a true temperature T is, to first order in δ,
+
+.. code-block:: text
+
+    T(N) − T = −(δ1·(T2 − T) + δ2·(T − T1)) / (T2 − T1)
+
+The error interpolates the two trim-temperature errors with the opposite sign, and is extrapolated beyond them. An error common to both points (δ1 = δ2 = δ) shifts every reading by −δ. Errors of opposite sign tilt the line, and give their largest effect at the ends of the range, 1.31·δ at 0 °C and at 85 °C, since (75 + 10)/65 = 1.31. A trim-temperature uncertainty of ±δ thus adds up to ±1.31·δ to the reading. The worst trimmed error of the model with nominal devices is 0.60 °C (ff_hot, Section 4.3), which leaves ±1.07 °C of trim-temperature uncertainty within the ±2.0 °C limit and ±0.31 °C within the ±1.0 °C stretch. The worst of the 200 mismatch samples read 0.83 °C, which leaves ±0.89 °C and ±0.13 °C. That record reads on a 5 °C grid, which the 0.25 °C grid of the trim bench can only raise, so the mismatch bounds are upper bounds until the record is made again.
+
+6.4 Software interface
+----------------------
 
 The trim is the Python module ``wastherm.trim``, whose interface is listed in the following table. Every input must be a finite number, and an input that is not raises ``MeasurementError``.
 
@@ -292,16 +355,21 @@ The trim is the Python module ``wastherm.trim``, whose interface is listed in th
 | Name                           | Description                                                |
 +================================+============================================================+
 | two_point_trim(points,         | Returns the Trim through the counts at the two trim        |
-| temperatures=(10, 75))         | temperatures. points holds (temperature in °C, count)      |
-|                                | pairs in any order, and may be a whole sweep. Raises       |
+| temperatures=(10, 75),         | temperatures. points holds (temperature in °C, count)      |
+| full_scale=1024)               | pairs in any order, and may be a whole sweep. full_scale   |
+|                                | is the count of a conversion of ones alone (1024 for ones  |
+|                                | counts of 1024 cycles, 1 for fractions). Raises            |
 |                                | MeasurementError when a trim temperature has no count or   |
-|                                | two different counts, or when the count does not rise from |
-|                                | the lower to the upper trim temperature.                   |
+|                                | two different counts, when a trim count lies outside 0 to  |
+|                                | full_scale, or when the count does not rise from the lower |
+|                                | to the upper trim temperature (equal or swapped counts).   |
 +--------------------------------+------------------------------------------------------------+
-| Trim.slope, Trim.offset        | The line, in °C per count and °C.                          |
+| Trim.slope, Trim.offset,       | The line, in °C per count and °C, and the full-scale       |
+| Trim.full_scale                | count.                                                     |
 +--------------------------------+------------------------------------------------------------+
 | Trim.reading(count)            | Returns offset + slope·count, the temperature in °C for a  |
-|                                | count.                                                     |
+|                                | count. Raises MeasurementError for a count outside 0 to    |
+|                                | full_scale, which no conversion can give.                  |
 +--------------------------------+------------------------------------------------------------+
 | worst_error(trim, points)      | Returns Worst(error, temperature) for the point whose      |
 |                                | reading error has the largest magnitude. The error is the  |
@@ -336,8 +404,8 @@ The drawn PTAT core measures 147.0 µm by 62.5 µm, or 9189 µm², with no DRC e
 The limitations of the present design and its verification are the following:
 
 - The core runs its npn13G2 units below the VBE range of 0.65 to 0.96 V for which the kit states its card valid, by up to 183 mV, so β and the temperature behaviour of VBE are extrapolations of the card. No fix exists within the power limit, and no bench can cover it ("Wastherm PTAT core", Section 5.1, and "Wastherm design review record", finding R10).
-- The trimmed reading is judged on the model, at 5 °C steps from 0 to 85 °C. The model's ΔVBE holds the density ratio constant, which leaves the fit up to 0.42 to 0.45 mV off the simulated ΔVBE (Section 4.2).
+- The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The model's ΔVBE holds the density ratio constant, which leaves the fit up to 0.42 to 0.45 mV off the simulated ΔVBE (Section 4.2).
 - Each mismatch sample of the trim bench is drawn in the bench's own runs with the sample's seed, so its core and offsets have the spread of the other mismatch benches but are not the same draws.
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
 - One of 200 mismatch samples of the comparator trips at +18.25 mV against its ±18 mV limit.
-- The noise figures are an estimate at tt alone, without the OTA's noise.
+- The noise figures are an estimate at tt alone, without the wide-band noise of vcm.

@@ -104,6 +104,40 @@ The findings, their severity, fix and coverage are listed in the following table
 |     | edge                                         |          | build). Failure note "Co-simulated           |                                              |
 |     |                                              |          | controller counts each clk edge twice"       |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R19 | The trim bench read 0 to 85 °C in 5 °C       | minor    | The bench reads on a 0.25 °C grid, 341 full  | trim bench at every corner                   |
+|     | steps, but one count is about 0.7 °C, so 18  |          | 1024-cycle conversions of the same model in  | (reading_temperature and its mismatch and    |
+|     | points met the sawtooth of the reading error |          | one Icarus run from a points file of         | stretch rows); make trim_mismatch;           |
+|     | at arbitrary phases and gave 0.43 to 0.53 °C |          | temperature and V_os. Between count steps    | tests/test_model.py (a points run converts   |
+|     |                                              |          | the error falls by 1 °C a degree, so the     | exactly as single runs);                     |
+|     |                                              |          | grid reads the worst low by at most 0.25 °C. | tests/test_reading.py                        |
+|     |                                              |          | It gives 0.51, 0.52 and 0.60 °C at tt,       |                                              |
+|     |                                              |          | ss_cold and ff_hot, each run in 40 to 48 s   |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R21 | The flow's constraint gave sel and int_rst   | minor    | Output delay of sel and int_rst is the       | flow bench (flow_setup_slack,                |
+|     | an output delay of 20 % of the period, so    |          | period less 105 ns, the shortest non-overlap | flow_hold_slack, flow_violations)            |
+|     | they could settle 8 µs after the clock edge, |          | (clockgen_nonoverlap at ff_hot, CI sign-off  |                                              |
+|     | while the clock generator closes the phase-2 |          | run of 2026-12-26, schematic). make flow     |                                              |
+|     | switches one non-overlap (105 ns at ff_hot)  |          | gives a worst setup slack of 103.81 ns (slow |                                              |
+|     | after it                                     |          | corner, into sel), hold slack 0.110 ns and   |                                              |
+|     |                                              |          | no violation                                 |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R23 | The untrimmed spread, the trim coefficients, | minor    | The trim refuses a count outside 0 to full   | tests/test_trim.py (counts outside the       |
+|     | their storage and the needed accuracy of the |          | scale (1024 for ones counts) and a trim      | range, equal and falling trim counts); trim  |
+|     | trim temperatures were given nowhere, and    |          | whose counts are equal or fall. The          | mismatch record                              |
+|     | the trim read a count of 5000 as 3204 °C     |          | datasheet gives the untrimmed 3σ (59.4 and   |                                              |
+|     | without an error                             |          | 49.6 counts, 41.5 and 34.6 °C at 0 and 85    |                                              |
+|     |                                              |          | °C), typical coefficients, 18 bits of        |                                              |
+|     |                                              |          | storage as two counts, and the reading error |                                              |
+|     |                                              |          | of 1.31·δ for a trim-temperature error of δ  |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R24 | The noise estimate left out the OTA, whose   | minor    | The noise bench reads the OTA's noise at the | make noise (noise record)                    |
+|     | noise enters each transfer as V_os does,     |          | summing node against vcm, in unity feedback  |                                              |
+|     | α-weighted on ΔVBE transfers, and whose      |          | through the reset, in both bands (39.0 µV    |                                              |
+|     | flicker below 1 Hz becomes drift after the   |          | below 48.8 Hz, 382 µV above) and adds it to  |                                              |
+|     | trim                                         |          | the count as V_os enters. The count noise    |                                              |
+|     |                                              |          | rises from 0.18 to 0.27 counts rms, the      |                                              |
+|     |                                              |          | reading noise from 0.12 to 0.18 °C rms (tt)  |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 
 2. Review of the first landing
 ==============================
