@@ -196,7 +196,7 @@ The ΔVBE residual comes from the density ratio, which rises by about 3 % from 0
 4.3 Trimmed reading
 -------------------
 
-The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from ``signoff sim signoff/wastherm.toml trim`` at each corner (model, parameters from the extracted core and the schematics of the other blocks). Each run took 40 to 48 s on one core, most of it in the block runs.
+The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from ``signoff sim signoff/wastherm.toml trim`` at each corner (model, parameters from the extracted core and the schematics of the other blocks). Each run took 40 to 48 s on one core, of which the 341 conversions take about 3.5 s and the block runs the rest.
 
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Figure                             | Limit     | tt        | ss_cold   | ff_hot    |
@@ -214,7 +214,7 @@ The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 
 
 On the 5 °C grid of the CI sign-off run of 2026-12-26 the same parameters read +0.48, +0.43 and +0.53 °C, because that grid met the sawtooth of one count at arbitrary phases.
 
-Under mismatch, the 12 fixed-seed samples of that CI run at tt read within 0.65 °C on its 5 °C grid (worst sample 6). The reading error is shown in the following figure, for each corner and each of the 12 samples.
+Under mismatch, the 12 fixed-seed samples at tt read 0.56 to 0.73 °C on the 0.25 °C grid (``signoff sim signoff/wastherm.toml trim --corner tt``, worst sample 6, 8.8 minutes on one core), where the CI run read them within 0.65 °C on its 5 °C grid. The reading error is shown in the following figure, for each corner and each of the 12 samples.
 
 .. image:: reading_error.png
 

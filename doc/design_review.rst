@@ -111,7 +111,9 @@ The findings, their severity, fix and coverage are listed in the following table
 |     |                                              |          | the error falls by 1 °C a degree, so the     | exactly as single runs);                     |
 |     |                                              |          | grid reads the worst low by at most 0.25 °C. | tests/test_reading.py                        |
 |     |                                              |          | It gives 0.51, 0.52 and 0.60 °C at tt,       |                                              |
-|     |                                              |          | ss_cold and ff_hot, each run in 40 to 48 s   |                                              |
+|     |                                              |          | ss_cold and ff_hot, each run in 40 to 48 s,  |                                              |
+|     |                                              |          | and 0.56 to 0.73 °C over the 12 mismatch     |                                              |
+|     |                                              |          | samples at tt                                |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R21 | The flow's constraint gave sel and int_rst   | minor    | Output delay of sel and int_rst is the       | flow bench (flow_setup_slack,                |
 |     | an output delay of 20 % of the period, so    |          | period less 105 ns, the shortest non-overlap | flow_hold_slack, flow_violations)            |
