@@ -63,8 +63,18 @@ layout-plot: build/gds/ptat_core.gds
 # Runs
 # ------------------------------------------------------------------------------
 
+# signoff keeps a command's output in its command.log until the command ends,
+# so the lines that ngspice runs print there are followed while it runs.
+CONVERT_OUT   := build/convert
+
 convert: all
-	signoff sim signoff/wastherm.toml convert --corner tt --at temp=27
+	rm -rf $(CONVERT_OUT)
+	@signoff sim signoff/wastherm.toml convert --corner tt --at temp=27 --out $(CONVERT_OUT) & sim=$$!; \
+	    until log=$$(ls $(CONVERT_OUT)/spec/convert/*/command.log 2>/dev/null) || ! kill -0 $$sim 2>/dev/null; do \
+	        sleep 1; \
+	    done; \
+	    test -z "$$log" || tail -n +1 -F --pid=$$sim $$log 2>/dev/null | grep --line-buffered -E '^(ngspice|note):'; \
+	    wait $$sim
 
 logic: venv
 	$(PYTHON) -m wastherm.logic
@@ -159,7 +169,7 @@ trim_mismatch: all
 	    --figure trim.vos --figure trim.vc --figure trim.r \
 	    --title "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V (core from its extracted layout, other blocks from their schematics)" \
 	    --command "make trim_mismatch" \
-	    --note "Every sample fits the model's parameters to its own block runs, trims at 10 and 75 C and reads 0 to 85 C in 5 C steps." \
+	    --note "Every sample fits the model's parameters to its own block runs, trims at 10 and 75 C and reads 0 to 85 C on a 0.25 C grid." \
 	    --out records/trim_mismatch.txt mismatch=$(SWEEPS)/trim_mismatch.log
 
 # Noise estimate at tt, .noise from the powered-up state

@@ -133,7 +133,7 @@ def main():
         stop = CONVERSION_START + (CYCLES + 1.5) * PERIOD
         for attempt, charge_tolerance in enumerate(CHARGE_TOLERANCES, 1):
             try:
-                simulate(corner, "convert", conversion_deck(corner, stop, charge_tolerance))
+                simulate(corner, "convert", conversion_deck(corner, stop, charge_tolerance), progress=True)
                 break
             except MeasurementError as error:
                 if "Timestep too small" not in str(error) or attempt == len(CHARGE_TOLERANCES):

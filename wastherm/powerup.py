@@ -16,6 +16,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 from .waveform import MeasurementError, read_raw_last
@@ -31,6 +33,10 @@ write power_up.raw
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"Unable to open|is not a valid", re.M)
 _TRANSIENT_OP = re.compile(r"Transient op finished", re.M)
+_REACHED = re.compile(r"time:\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
+
+# seconds between progress lines of a long run
+PROGRESS = 30
 
 
 class Corner:
@@ -51,26 +57,72 @@ class Corner:
             raise MeasurementError(f"a corner setting is not a number: {error}") from None
 
 
-def simulate(corner, name, body, timeout=60 * 60, transient_op=False):
+def simulate(corner, name, body, timeout=60 * 60, transient_op=False, progress=False):
     """Write and run one deck in the run folder, and return its log's text.
 
     An operating point that ngspice reaches only by its transient fallback
     fails the run, unless transient_op is set by a caller that checks the
-    state against the powered-up one.
+    state against the powered-up one. With progress set, the time that the
+    transient has reached is printed every PROGRESS seconds.
     """
+    if progress:
+        body = with_trace(body)
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
                     f"{body}\n.end\n")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, timeout=timeout)
+        code = _run_with_progress(["ngspice", "-b", deck.name], corner, name, stream, log, timeout)
     text = log.read_text(errors="replace")
     found = _ERRORS.search(text) or (None if transient_op else _TRANSIENT_OP.search(text))
-    if done.returncode != 0 or found:
-        reason = ", ".join(([found[0].strip()] if found else []) + ([f"exit code {done.returncode}"] if done.returncode else []))
+    if code != 0 or found:
+        reason = ", ".join(([found[0].strip()] if found else []) + ([f"exit code {code}"] if code else []))
         raise MeasurementError(f"ngspice failed on {name} ({reason}); see {log}")
     return text
+
+
+def with_trace(body):
+    """The body with the time of every accepted time point written to the log.
+
+    signoff's start-up file sets norefvalue, which silences ngspice's own
+    print of the time that a transient has reached, and unset does not bring
+    it back. A trace only prints, where a breakpoint that pauses the run
+    changes its time steps (a pause every 5000 time points moved the
+    conversion's waveforms from the 11360th time point on). It costs about
+    90 bytes of log a time point.
+    """
+    found = re.search(r"(?im)^[ \t]*\.control\b.*$", body)
+    if not found:
+        raise MeasurementError("a run that reports its progress needs a .control section")
+    return body[:found.end()] + "\ntrace time" + body[found.end():]
+
+
+def _run_with_progress(command, corner, name, stream, log, timeout):
+    """Exit code of ngspice, with a line on stderr at its start and every PROGRESS seconds.
+
+    signoff keeps a command's output in its command.log until the command
+    ends, so these lines are read there (make convert follows that file). The
+    simulated time is the last that the trace wrote to the log.
+    """
+    started = time.monotonic()
+    print(f"ngspice: {name} at {corner.name or 'this corner'}, log {log}", file=sys.stderr, flush=True)
+    process = subprocess.Popen(command, cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL)
+    while True:
+        elapsed = time.monotonic() - started
+        try:
+            return process.wait(timeout=min(PROGRESS, max(timeout - elapsed, 0.1)))
+        except subprocess.TimeoutExpired:
+            elapsed = time.monotonic() - started
+            if elapsed >= timeout:
+                process.kill()
+                process.wait()
+                raise subprocess.TimeoutExpired(command, timeout) from None
+            with open(log, "rb") as reading:
+                reading.seek(max(0, log.stat().st_size - 4096))
+                reached = _REACHED.findall(reading.read().decode(errors="replace"))
+            where = f"simulated {float(reached[-1]) * 1e6:.1f} us" if reached else "no time point yet"
+            print(f"ngspice: {name}, {where} after {elapsed / 60:.1f} min", file=sys.stderr, flush=True)
 
 
 def power_up_body(body):

@@ -48,7 +48,7 @@ Each block is one file, listed in the following table. The analog blocks are han
 | Controller flow | flow/config.mk, flow/constraint.sdc, flow/report.tcl | settings of the stock OpenROAD flow, clock, ports and 5 % derates, slack at each corner and unrouted nets; wastherm/flow.py runs it into build/flow (`make flow`) |
 | Model | model/wastherm_model.sv | real-number model of the sensor with the controller inside: VBE(T) and ΔVBE(T) of the core in their physical form, the charge balance with the OTA's finite gain and offset, and the comparator's offset |
 | Model parameters | wastherm/parameters.py | the core's VBE and ΔVBE from 0 to 85 °C, the OTA's gain and offset, the comparator's offset and the capacitor ratios, from block runs at the corner and mismatch sample of each run |
-| Trim | wastherm/trim.py, wastherm/reading.py | two-point trim at 10 and 75 °C, and the trim bench, which reads 0 to 85 °C in 5 °C steps from full 1024-cycle conversions of the model |
+| Trim | wastherm/trim.py, wastherm/reading.py | two-point trim at 10 and 75 °C, and the trim bench, which reads 0 to 85 °C on a 0.25 °C grid from full 1024-cycle conversions of the model, all in one run of the model |
 | Logic testbenches | benches/logic_tb.sv, benches/logic_reset_tb.sv | self-checking conversions of the model and the controller's reset test with unknown inputs, in Icarus Verilog |
 | Measurement | wastherm/ | Python package that turns simulation output into figures, with pytest tests in tests/ |
 
@@ -84,7 +84,7 @@ The controller's own testbenches run alone with `make logic`, in about a second.
 
 `make plots` draws the reading error, the ones count and the integrator output of a sign-off run into doc/, from the folder in PLOTS_FROM (build/signoff/wastherm/spec by default, which leaves out the runs of the planted faults).
 
-Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the core's GDS. `make convert` takes about 17 minutes on one core, most of it in the 128-cycle transient on the extracted core, and prints nothing until that transient ends. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On clean clones, CI took 35 minutes on 8 cores (2026-12-25, before the trim bench), and with the trim bench 37 minutes on 6 cores and 92 minutes held to 2 cores with taskset (2026-12-26). The two runs of 2026-12-26 ran at once on one machine, so both times are upper bounds. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
+Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the core's GDS. `make convert` takes about 17 minutes on one core, most of it in the 128-cycle transient on the extracted core. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On clean clones, CI took 35 minutes on 8 cores (2026-12-25, before the trim bench), and with the trim bench 37 minutes on 6 cores and 92 minutes held to 2 cores with taskset (2026-12-26). The two runs of 2026-12-26 ran at once on one machine, so both times are upper bounds. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
 
 ## 4. Results
 
@@ -129,11 +129,11 @@ The PTAT core is simulated from its drawn layout, extracted with capacitance onl
 | flow_setup_slack | ≥ 0 ns | 4498.09 ns | | | flow | controller, stock OpenROAD flow |
 | flow_hold_slack | ≥ 0 ns | 0.104 ns | | | flow | controller, stock OpenROAD flow |
 
-At tt and 27 °C the core gives VBE = 623.6 mV and ΔVBE = 55.04 mV, so 128·μ = 56.67 with α = 9, and both the transistors and the model count 57 ones (convert, schematic with extracted core, and model). The model takes its parameters at each corner and temperature from block runs of the same corner: the core's VBE and ΔVBE from 0 to 85 °C fitted to their physical form, the OTA's gain and offset, the comparator's offset and the capacitor ratios (doc/datasheet.rst, Section 4.2). The trim bench converts with the model for 1024 cycles at every 5 °C from 0 to 85 °C, trims at 10 and 75 °C and gives the worst reading error, which quantisation of about 0.7 °C a count dominates. The trim's 200-sample run is in records/trim_mismatch.txt.
+At tt and 27 °C the core gives VBE = 623.6 mV and ΔVBE = 55.04 mV, so 128·μ = 56.67 with α = 9, and both the transistors and the model count 57 ones (convert, schematic with extracted core, and model). The model takes its parameters at each corner and temperature from block runs of the same corner: the core's VBE and ΔVBE from 0 to 85 °C fitted to their physical form, the OTA's gain and offset, the comparator's offset and the capacitor ratios (doc/datasheet.rst, Section 4.2). The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, trims at 10 and 75 °C and gives the worst reading error, which quantisation of about 0.7 °C a count dominates. The rows above come from its earlier 5 °C grid, which met that sawtooth at arbitrary phases. On the 0.25 °C grid the same parameters read 0.51, 0.52 and 0.60 °C at tt, ss_cold and ff_hot (doc/datasheet.rst, Section 4.3). The trim's 200-sample run, still on the 5 °C grid, is in records/trim_mismatch.txt.
 
 The logic bench runs the model with the controller inside through three 1024-cycle conversions, two of them back to back and one after a reset in the middle of a conversion, and checks the count against a reference that the bench computes from the same decisions, sel against the decision of the cycle before, and done and busy at every cycle (benches/logic_tb.sv). The reset test drives the controller alone with unknown and toggling inputs under reset and checks that no output is unknown from the first clk edge (benches/logic_reset_tb.sv). Of 12317 checks none failed, with counts of 454, 473 and 415 in the three conversions, at 27, 40 and 0 °C.
 
-The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13g2 with a 10 µs clock, timed at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with 5 % early and late derates on the extracted parasitics. The worst setup slack is 4498.09 ns at the slow corner, large because the inputs are given 55 % of the period and the outputs 20 %, and the worst hold slack is 0.104 ns at the fast corner, which follows the 0.1 ns hold margin of the flow's repair. The routed design has no DRC violation and no unrouted net, with 39 flip-flops and 3756 µm² of cells at 35 % utilization of the core. The flow takes about 2.5 minutes on two threads.
+The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13g2 with a 10 µs clock, timed at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with 5 % early and late derates on the extracted parasitics. In that run the worst setup slack was 4498.09 ns at the slow corner, because the outputs were given 20 % of the period. sel and int_rst must settle within the clock generator's shortest non-overlap of 105 ns (clockgen_nonoverlap at ff_hot), so their output delay is now the period less 105 ns, and `make flow` gives a worst setup slack of 103.81 ns at the slow corner, on the path into sel, and a worst hold slack of 0.110 ns at the fast corner, which follows the 0.1 ns hold margin of the flow's repair, with no violation. The routed design has no DRC violation and no unrouted net, with 39 flip-flops and 3756 µm² of cells at 35 % utilization of the core. The flow takes about 2.5 minutes on two threads.
 
 The PTAT core's own configuration (`signoff run signoff/ptat_core.toml`) ends SIGNOFF PASS in the same CI run: DRC of the kit's KLayout deck with no error, LVS by Magic and Netgen matched, 9189 µm², and no violation of the project's own LU.b and wide-metal checks (doc/ptat_core.rst, Section 6).
 
