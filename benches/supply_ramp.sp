@@ -17,6 +17,10 @@ rsupply supply vdda 10
 xmload ibias ibias vdda vdda sg13_lv_pmos w=2u l=4u
 xdut vdda 0 vbe dvbe vbp vcp ibias ptat_core
 
+* With the redrawn core, a 1 us ramp stalled the solver where Qb snaps on at
+* tt and ss_cold, at the default charge tolerance
+.option chgtol=1e-16
+
 .control
 save @q.xdut.xqb.qnpn13g2[ic] vbe supply
 

@@ -44,8 +44,11 @@ XCI10 inn  out  cap_cmim w=4u l=4u
 * Every switch that touches the summing node or a top plate is a lone NMOS.
 * A PMOS there leaks into the summing node through its drain junction, which
 * faces an n-well at vdda (1.3 pA at 85 C), and barely conducts at 0.4 V.
-XS1AN topa s1    vcm  vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XS1VN topv s1    vcm  vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+* They are of minimum width: the charge that each leaves on a top plate or
+* the summing node as it opens does not scale with its capacitor, so it
+* weighs nine times more on the VBE transfer than on the dVBE transfer.
+XS1AN topa s1    vcm  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
+XS1VN topv s1    vcm  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bottom plates to dvbe and vssa
 XD1AN bota s1d   dvbe vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -58,12 +61,12 @@ XD1VP botv s1d_b vssa vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 
 * sel = 0, alpha*Cu transfers
-XS2AN topa s2a   inn  vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XH2AN topv s2a   vcm  vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS2AN topa s2a   inn  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
+XH2AN topv s2a   vcm  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * sel = 1, Cu transfers
-XS2VN topv s2v   inn  vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XH2VN topa s2v   vcm  vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+XS2VN topv s2v   inn  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
+XH2VN topa s2v   vcm  vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bottom plates to vssa and vbe
 XD2AN bota s2d   vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1

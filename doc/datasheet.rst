@@ -55,10 +55,33 @@ The IP has the ports listed in the following table.
 | busy        | output    | high while a conversion is in progress                   |
 +-------------+-----------+----------------------------------------------------------+
 
+The logic interface is characterised at the levels of the following table. The controller's inputs and outputs sit on vddd, and the analog blocks on vdda. Only the conditions of the table were simulated.
+
++-------------------------------+------------------------------------------------------------------+
+| Item                          | Condition                                                        |
++===============================+==================================================================+
+| vddd                          | 1.08 to 1.32 V, equal to vdda at each corner of Section 4, and   |
+|                               | the flow's slow and fast Liberty corners at 1.08 and 1.32 V      |
++-------------------------------+------------------------------------------------------------------+
+| clk, rst_n, start             | driven rail to rail on vddd through 200 Ω (clk) and 1 kΩ, with   |
+|                               | 5 ns edges; the co-simulated controller reads below 0.4·vddd as  |
+|                               | low and above 0.6·vddd as high                                   |
++-------------------------------+------------------------------------------------------------------+
+| clk                           | 100 kHz with a 50 % duty cycle. Each phase of 5 µs holds the     |
+|                               | clock generator's non-overlap (at most 253 ns at ss_cold) and the|
+|                               | settling of vcm and the integrator; other periods and duty       |
+|                               | cycles were not simulated                                        |
++-------------------------------+------------------------------------------------------------------+
+| count, done, busy             | vddd levels, loaded by 1 MΩ in the benches                       |
++-------------------------------+------------------------------------------------------------------+
+
 3. Conversion timing
 ====================
 
-Each clk period is one cycle of the loop. Phase 1 runs while clk is low, and both input capacitors sample in it whatever the decision (α·C_u on ΔVBE, C_u with its bottom plate at vssa). Phase 2 runs while clk is high, and the selected capacitor transfers its charge into C_int (α·C_u for sel = 0, C_u from VBE for sel = 1). The comparator is strobed at the falling edge of clk and has the 5 µs of phase 1 to decide. The controller latches the decision at the next rising edge and sets sel for the phase 2 that starts there, so the loop has one cycle of delay.
+3.1 Conversion sequence
+-----------------------
+
+Each clk period is one cycle of the loop. Phase 1 runs while clk is low, and both input capacitors sample in it whatever the decision (α·C_u on ΔVBE, C_u with its bottom plate at vssa). Phase 2 runs while clk is high, and the selected capacitor transfers its charge into C_int (α·C_u for sel = 0, C_u from VBE for sel = 1). The comparator is strobed with the bottom plates of phase 1, from the falling edge of clk until 14 to 33 ns after the rising edge, and has the 5 µs of phase 1 to decide. The controller latches the decision at the rising edge and sets sel for the phase 2 that starts there, so the loop has one cycle of delay.
 
 A conversion follows the rising clk edges in the following table, counted from the edge n that samples start.
 
@@ -81,7 +104,18 @@ A conversion follows the rising clk edges in the following table, counted from t
 |                               | conversion here.                                             |
 +-------------------------------+--------------------------------------------------------------+
 
-The transfers take 1024 cycles from the fall of int_rst to the rise of done, which is 10.24 ms at 100 kHz. With start held high, one conversion ends every 1026 cycles. start is ignored while busy is high. rst_n aborts a conversion at once and returns the controller to idle, with count cleared, int_rst high and sel low. These sequences are checked by the logic testbenches in Icarus Verilog, around the model with the controller inside and around the controller alone.
+The transfers take 1024 cycles from the fall of int_rst to the rise of done, which is 10.24 ms at 100 kHz. With start held high, one conversion ends every 1026 cycles. start is ignored while busy is high. rst_n aborts a conversion at once and returns the controller to idle, with count cleared, int_rst high and sel low. These sequences are checked by the logic testbenches in Icarus Verilog. The logic bench runs the model with the controller inside through three 1024-cycle conversions, two of them back to back and one after a reset in the middle of a conversion, and checks the count against a reference computed from the same decisions, sel against the decision of the cycle before, and done and busy at every cycle. The reset test drives the controller alone with unknown and toggling inputs under reset and checks that no output is unknown from the first clk edge. In ``make logic`` of 2026-12-26 none of 12317 checks failed, with counts of 454, 473 and 415 at 27, 40 and 0 °C, and no output was unknown.
+
+The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13g2 with a 10 µs clock, timed at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with 5 % early and late derates on the extracted parasitics. sel and int_rst must settle within the clock generator's shortest non-overlap, 105 ns at ff_hot, so their output delay is the period less 105 ns. In ``make flow`` of 2026-12-26 the worst setup slack is 103.81 ns at the slow corner, on the path into sel, and the worst hold slack 0.110 ns at the fast corner, with no DRC violation and no unrouted net. The routed controller has 39 flip-flops and 3756 µm² of cells at 35 % utilization.
+
+3.2 Power-up
+------------
+
+start must be asserted no earlier than 50 µs after vdda has reached its final value. The slowest start-up of the core takes 9.3 µs after the end of a 10 µs ramp (power_up, ss_cold) and 11.5 µs after a 1 µs ramp (supply-ramp record, ss_cold), so the wait holds more than four times the worst. The clock may run and rst_n may be released during the wait.
+
+The first_conversion bench checks this sequence at tt on the whole circuit (schematic with extracted core): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from FIRSTRUN.
+
+FIRSTTABLE
 
 4. Electrical characteristics
 =============================
@@ -147,51 +181,59 @@ At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count
 4.2 Model parameters
 --------------------
 
-The real-number model (model/wastherm_model.sv) takes the parameters of the following table. The trim bench and the convert bench take them afresh at every corner and mismatch sample from their own block runs (wastherm/parameters.py). The core, the front end in phase 1 and the OTA closed through a 0 V source are powered up in a transient and then swept in temperature from 0 to 85 °C in 5 °C steps. VBE and ΔVBE are read at the core's ports, and the OTA's offset as its output less vcm. An AC run at the corner's temperature gives the OTA's gain, the comparator offset bench gives V_c, and α and C_int/C_u are the ratios of the front end's cap_cmim areas. VG0, VBE(Tr) and η are fitted by least squares to the 18 VBE points with m = 1 and Tr = 27 °C, and r to the 18 ΔVBE points, in the forms
+The real-number model (model/wastherm_model.sv) takes the parameters of the following table. The trim bench and the convert bench take them afresh at every corner and mismatch sample from their own block runs (wastherm/parameters.py). The core, the front end in phase 1 and the OTA closed through a 0 V source are powered up in a transient and then swept in temperature from 0 to 85 °C in 5 °C steps. VBE and ΔVBE are read at the core's ports, and the OTA's offset as its output less vcm. An AC run at the corner's temperature gives the OTA's gain, the comparator offset bench gives V_c, and α and C_int/C_u are the ratios of the front end's cap_cmim areas. The summing_leak bench gives the mean current into the summing node over a cycle (phase 1 and the mean of both transfers, each half a cycle) and the capacitance of C_u at the corner. VG0, VBE(Tr) and η are fitted by least squares to the 18 VBE points with m = 1 and Tr = 27 °C, and r and tn to the 18 ΔVBE points, in the forms
 
     VBE(T)  = VG0 − (VG0 − VBE(Tr))·T/Tr − (η − m)·(kT/q)·ln(T/Tr)
-    ΔVBE(T) = (kT/q)·ln(8·r)
+    ΔVBE(T) = (kT/q)·ln(8·r)·(1 + tn·(T − Tr))
 
 of "Analysis and Design of Analog Integrated Circuits" (Gray, Hurst, Lewis and Meyer), Section 4.4.3. V_os enters the model at the temperature of each conversion, linear between the swept points. The charge balance of a transfer, with the OTA's finite gain A, is
 
-    C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v − C_u·(VBE − V_os)       (VBE transfer, C_s = C_u)
-    C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os)    (ΔVBE transfer, C_s = α·C_u)
+    C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v − C_u·(VBE − V_os) − I_leak·t       (VBE transfer, C_s = C_u)
+    C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os) − I_leak·t    (ΔVBE transfer, C_s = α·C_u)
 
-where v is the integrator output less vcm before the transfer and v' after it, and the comparator decides v' > V_c. The values are those of the trim bench in the CI sign-off run of 2026-12-26 (extracted core, other blocks from their schematics).
+where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. The values are those of the trim bench in ``signoff sim signoff/wastherm.toml trim`` of 2026-12-26 (extracted core, other blocks from their schematics).
 
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | Name       | Parameter                                 | tt          | ss_cold     | ff_hot      |
 +============+===========================================+=============+=============+=============+
-| vg0        | VG0, bandgap voltage extrapolated to 0 K  | 0.97910 V   | 0.97898 V   | 0.98084 V   |
+| vg0        | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98098 V   |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | vbe_tr     | VBE(Tr) of Qb at Tr = 27 °C (tr_c)        | 623.60 mV   | 629.01 mV   | 620.29 mV   |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| eta        | η, temperature exponent of the saturation | 4.259       | 4.256       | 4.193       |
+| eta        | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.187       |
 |            | current                                   |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | m          | temperature exponent of the operating     | 1           | 1           | 1           |
 |            | current, which is PTAT                    |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| r          | collector-current density ratio over 8    | 1.0573      | 1.0573      | 1.0579      |
+| r          | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0500      |
+|            | at Tr                                     |             |             |             |
++------------+-------------------------------------------+-------------+-------------+-------------+
+| tn         | relative slope of ΔVBE/(kT/q) per kelvin  | 1.69e-4     | 1.68e-4     | 1.75e-4     |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | alpha      | α, ΔVBE capacitor over C_u                | 9           | 9           | 9           |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | cint_ratio | C_int over C_u                            | 10          | 10          | 10          |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| gain       | A, OTA open-loop gain at the corner's     | 6525        | 6442        | 5618        |
+| gain       | A, OTA open-loop gain at the corner's     | 7302        | 7640        | 6619        |
 |            | temperature                               |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| vos        | V_os, OTA input offset at the corner's    | +45.7 µV    | +26.9 µV    | +84.3 µV    |
+| vos        | V_os, OTA input offset at the corner's    | +36.2 µV    | +17.3 µV    | +72.2 µV    |
 |            | temperature                               |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | vc         | V_c, comparator offset                    | −0.248 mV   | −0.247 mV   | −0.248 mV   |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-|            | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.004 mV    |
+| leak       | I_leak, mean current into the summing     | 0.72 pA     | 0.28 pA     | 2.07 pA     |
+|            | node                                      |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-|            | largest ΔVBE fit residual                 | 0.428 mV    | 0.424 mV    | 0.450 mV    |
+| cu         | C_u at the corner                         | 24.64 fF    | 27.04 fF    | 22.24 fF    |
++------------+-------------------------------------------+-------------+-------------+-------------+
+|            | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.005 mV    |
++------------+-------------------------------------------+-------------+-------------+-------------+
+|            | largest ΔVBE fit residual                 | 0.003 mV    | 0.002 mV    | 0.010 mV    |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 
-The ΔVBE residual comes from the density ratio, which rises by about 3 % from 0 to 85 °C (8·r from 8.32 to 8.58 at tt), while the form holds r constant. At 128 cycles it moves the count by about 0.25 counts. The transistors and the model count the same ones at every corner and at 0, 27 and 85 °C but one, ss_cold at 27 °C, where the transistors count 56 and the model 57 (Section 4.1).
+The slope tn of ΔVBE/(kT/q) comes from the npn13G2 card's emission coefficient, whose own temperature coefficient is 1.5·10⁻⁴ per kelvin, and its reverse Early voltage. With it the fit follows the swept ΔVBE within 0.010 mV. I_leak is nearly flat in temperature, because most of it is the gate current of the switch that is on and of the OTA's input device. The junction leakage of the switches, which rises with temperature, is at most 0.11 pA (Section 4.1).
 
 4.3 Trimmed reading
 -------------------

@@ -7,7 +7,7 @@ Wastherm design review record
 
 The plan was reviewed before design work, against the specification and the locked limits, and the first landing was reviewed again (Section 2). Each finding below was worked as a concrete failing case at the corner where it bites. The plan was fixed as the table states, and no limit was eased. The covering bench or test is the one that shows the fix holding in this tree.
 
-The findings, their severity, fix and coverage are listed in the following table: R1 to R10 from the review of the plan, R11 to R16 from the review of the first landing, and R22 from the review of the signed-off design (Section 3).
+The findings, their severity, fix and coverage are listed in the following table: R1 to R10 from the review of the plan, R11 to R16 from the review of the first landing, and R17 to R26 from the review of the signed-off design (Section 3).
 
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | #   | Failing case                                 | Severity | Fix                                          | Covered by                                   |
@@ -177,4 +177,4 @@ The first landing, the whole sensor as first-cut transistors, was read as a desi
 3. Review of the signed-off design
 ==================================
 
-**R22.** Failing case: in the bipolar array Q4's reference units sat at rows 1, 5 and 5 and its diverted units at rows 1, 1 and 5 of the six-unit layout, so the two centroids lay 1.33 rows (10.7 µm) apart, and a vertical gradient of β or IS moved θ. The mirror's outputs into B and CB flanked the reference PMOS at 2.8 µm on either side instead of sharing its centroid, so M saw the gradient across 5.6 µm. The two-point trim removes both as slope, but a one-point trim would not. Severity: minor. Fix: Q4 is eight units split 4 : 4, which keeps θ = 1/2. The reference units lie on the two axes through Qb and the diverted units on the diagonals of the Q4 rows, so each share is symmetric about both axes and shares its centroid with Qa and Qb in a 7 by 7 array. Every mirror branch, and the start-up's current copy, is two halves of 0.5 µm by 1.08 µm, placed about the centre of the mirror row in the order S, A, B, R, R, B, A, S, so the reference and both outputs share one centroid. The wider array put its middle columns more than 20 µm from the edge ties, so two more ties run in widened column gaps (failure note "Middle array columns out of reach of a tie"). Covered by: reading layout/ptat_core.py, and the ratio, beta, core_loop, supply and startup benches on the extracted core at tt, ss_cold and ff_hot (signoff sim of 2026-12-26): ratio error at most 0.034 %, improvement 115.4 at tt and 27 °C, θ from 0.489 to 0.535 against the drawn 0.5, phase margin at least 58.5°, settling within 18.9 µs. The core's own configuration ends SIGNOFF PASS (DRC, LVS, LU.b, wide-metal and the planted mirror-gate fault), at 10302 µm² against 9189 µm² before.
+The landing that completed the specification, with both configurations at SIGNOFF PASS, was read as a design review: the cells, benches, layout script, model, measurement code, records, sign-off configurations and documents, with hand runs of the OTA over its output swing, of the model on finer temperature grids and of sixteen-cycle conversions read at the end of each phase 1. Its findings are R17 to R26 of the table in Section 1. The two serious ones, R17 and R18, concern checks that could not fail on the failure that they exist for.

@@ -11,7 +11,7 @@ from .core_fit import fit_core
 from .model import ModelParameters
 from .powered import bench_body
 from .powerup import nodesets, power_up_body, powered_state, run_powered, simulate
-from .waveform import MeasurementError, finite_rows, parse_values, read_wrdata
+from .waveform import MeasurementError, finite, finite_rows, parse_values, read_wrdata
 
 SWEEP = [float(temperature) for temperature in range(0, 90, 5)]
 COMPARATOR_BENCH = Path("benches/comparator_offset.sp")
@@ -242,41 +242,54 @@ def comparator_offset(corner):
     return parse_values(log, ["offset_mv"], "the comparator offset run")["offset_mv"] * 1e-3
 
 
-def swing_gain(corner, low, high, step=5e-3):
-    """Lowest open-loop gain of the OTA, in V/V, for outputs from low to high volts.
+def swing_gain(corner, low, high, points=7):
+    """Lowest open-loop gain of the OTA, in V/V, and the output where it lies, over outputs from low to high volts.
 
     The integrator's state is set by vinject between the summing node and
     the output, so the OTA sees its own input common mode and load while its
-    output moves. The gain between two points is the output's step over the
-    input error's, so the node voltages must be solved far below a
-    microvolt, and the first point, which may come from ngspice's transient
-    fallback, only starts the sweep.
+    output moves. At each of the points, evenly spread over the range with
+    both ends among them, an operating point and an AC run give the gain as
+    the gain run does. A DC sweep with the tight tolerances that a gain from
+    differences of its points needs did not converge at ss_cold.
     """
-    if not high - low >= 2 * step:
-        raise MeasurementError(f"the output range {low:g} to {high:g} V is narrower than two steps")
+    if not high > low:
+        raise MeasurementError(f"the output range {low:g} to {high:g} V is empty")
     voltages = powered_state(corner, BLOCKS)
     vcm = voltages["v(vcm)"]
+    levels = [vcm - (low + (high - low) * index / (points - 1)) for index in range(points)]
     control = f"""
-.option reltol=1e-7 vntol=1e-12 rshunt=1e15
 .control
-dc vinject {vcm - high - 8 * step:.6f} {vcm - low + step / 2:.6f} {step:g}
-let error_v = v(inn) - v(vcm)
-wrdata ota_swing.dat v(out) error_v
+foreach level {' '.join(f'{level:.6f}' for level in levels)}
+alter vinject dc = $level
+op
+let out_op = v(out)
+let vbe_op = v(vbe)
+set out_text = "$&out_op"
+set vbe_text = "$&vbe_op"
+ac dec 1 1 1
+let gain_v = mag(v(out)) / mag(v(inn))
+echo "swing $level $out_text $&gain_v $vbe_text"
+destroy all
+end
 .endc
 """
-    simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
-    _, columns = read_wrdata(corner.folder / "ota_swing.dat", ["out", "error"])
-    points = list(zip(columns["out"], columns["error"]))[8:]
-    gains = []
-    for (out_before, error_before), (out_after, error_after) in zip(points, points[1:]):
-        if not low - step <= (out_before + out_after) / 2 <= high + step:
+    log = simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
+    found = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] != ["swing"]:
             continue
-        if error_after == error_before:
-            raise MeasurementError(f"the input error does not move between {out_before:.4f} and {out_after:.4f} V")
-        gains.append((-(out_after - out_before) / (error_after - error_before), (out_before + out_after) / 2))
-    if len(gains) < 2:
-        raise MeasurementError("the sweep gave fewer than two gain points inside the output range")
-    return min(gains)
+        try:
+            level, out, gain, vbe = (float(word) for word in words[1:5])
+        except ValueError:
+            raise MeasurementError(f"unreadable swing line '{line}'") from None
+        if abs(vbe - voltages["v(vbe)"]) > POWERED_MATCH[0]:
+            raise MeasurementError(f"at {out:.4f} V out the core's VBE is {vbe:.6g} V, "
+                                   f"the powered-up state {voltages['v(vbe)']:.6g} V")
+        found.append((finite(gain, "the OTA's gain"), out))
+    if len(found) != points:
+        raise MeasurementError(f"the swing run gave {len(found)} points, {points} asked")
+    return min(found)
 
 
 def summing_leak(corner):
