@@ -271,7 +271,7 @@ The integrator output of the transistor conversion at tt and 27 °C (convert ben
 4.4 Mismatch
 ------------
 
-The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch``, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. One comparator sample of the 200 trips at +18.25 mV, outside its limit, while the 12 samples of the sign-off run lie within −16.25 and +9.75 mV ("Wastherm offset and start-up budget", Section 5). The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs.
+The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch``, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Both 200-sample records ran on the circuit of commit 03d0e7f, before the core was redrawn and before the front end, vcm generator and strobe of findings R18 and R20 were changed, and were not run again on this circuit. The 12 samples of each mismatch row run on this circuit in every sign-off. One comparator sample of the 200 trips at +18.25 mV, outside its limit, while the 12 samples of the sign-off run lie within −16.25 and +9.75 mV ("Wastherm offset and start-up budget", Section 5). The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs.
 
 +------------------------------------+----------------------+----------+----------+
 | Figure                             | Range                | Sigma    | Limit    |
@@ -346,7 +346,7 @@ The counts at the trim points and the counts read later must be of the same kind
 6.1 Untrimmed spread
 --------------------
 
-Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch``, model with parameters from the extracted core and the schematics of the other blocks). The reading spread is the count spread times the typical slope of 0.699 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 12.7 % over the same samples).
+Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch``, model with parameters from the extracted core and the schematics of the other blocks, on the circuit of commit 03d0e7f, Section 4.4). The reading spread is the count spread times the typical slope of 0.699 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 12.7 % over the same samples).
 
 +------------------------------------+------------------+----------------+----------------------+
 | Figure                             | Range            | 3σ             | 3σ as reading        |
@@ -422,7 +422,7 @@ The trim is the Python module ``wastherm.trim``, whose interface is listed in th
 7. Power
 ========
 
-Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from the CI sign-off run of 2026-12-25. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The power of vddd, which feeds the controller and its output drivers, is not measured.
+Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from POWERRUN. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
 
 +----------------------------+----------------+-----------+-----------+------------------+
 | Figure                     | Limit          | Value     | Bench     | Netlist          |
@@ -446,8 +446,10 @@ The drawn PTAT core measures 164.8 µm by 62.5 µm, or 10302 µm², with no DRC 
 The limitations of the present design and its verification are the following:
 
 - The core runs its npn13G2 units below the VBE range of 0.65 to 0.96 V for which the kit states its card valid, by up to 183 mV, so β and the temperature behaviour of VBE are extrapolations of the card. No fix exists within the power limit, and no bench can cover it ("Wastherm PTAT core", Section 5.1, and "Wastherm design review record", finding R10).
-- The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The model's ΔVBE holds the density ratio constant, which leaves the fit up to 0.42 to 0.45 mV off the simulated ΔVBE (Section 4.2).
+- The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The transistors follow the model's integrator state within the model_residue limit over the 128 transfers that they run (Section 4.1), and the rest of a 1024-cycle conversion is the model's alone.
 - Each mismatch sample of the trim bench is drawn in the bench's own runs with the sample's seed, so its core and offsets have the spread of the other mismatch benches but are not the same draws.
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
 - One of 200 mismatch samples of the comparator trips at +18.25 mV against its ±18 mV limit.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
+- The 200-sample mismatch records ran on the circuit before findings R17 to R26 were repaired (Section 4.4).
+- The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.

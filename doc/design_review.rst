@@ -104,14 +104,28 @@ The findings, their severity, fix and coverage are listed in the following table
 |     | edge                                         |          | build). Failure note "Co-simulated           |                                              |
 |     |                                              |          | controller counts each clk edge twice"       |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| R17 | The settling time took the mean of the last  | serious  | Every power-up figure is an error unless Qb  | startup bench at every corner (power_up:     |
-|     | 5 % of the record as the final value and     |          | ends between 100 nA and 1 µA with VBE above  | 19.3 µs at ss_cold, 16.2 µs at tt, 15.7 µs   |
-|     | rejected only zero, so a flat 2 fA record of |          | 0.4 V (170, 206 and 273 nA and 0.668, 0.624  | at ff_hot); startup_mismatch_settle (15.9 to |
-|     | a dead core gave 0 µs, and power_up,         |          | and 0.533 V at ss_cold, tt and ff_hot,       | 16.5 µs); make supply_ramps; dead-core and   |
-|     | startup_mismatch_settle and the supply-ramp  |          | startup bench, extracted core). The startup  | off-window cases in tests/test_settle.py,    |
-|     | record passed a core that never started      |          | and supply-ramp benches save VBE. Failure    | tests/test_injector.py and                   |
-|     |                                              |          | note "Power-up rows pass a core that never   | tests/test_record.py                         |
-|     |                                              |          | started"                                     |                                              |
+| R17 | The settling time took the mean of the last  | serious  | A power-up figure has no value, and its row  | startup bench at every corner (power_up);    |
+|     | 5 % of the record as the final value and     |          | fails, unless Qb ends between 100 nA and 1   | startup_mismatch_settle; make supply_ramps;  |
+|     | rejected only zero, so a flat 2 fA record of |          | µA with VBE above 0.4 V (170, 206 and 273 nA | the fault startup_injector_open on power_up; |
+|     | a dead core gave 0 µs, and power_up,         |          | and 0.668, 0.624 and 0.533 V at ss_cold, tt  | dead-core and off-window cases in            |
+|     | startup_mismatch_settle and the supply-ramp  |          | and ff_hot, startup bench, extracted core).  | tests/test_settle.py, tests/test_injector.py |
+|     | record passed a core that never started      |          | The startup and supply-ramp benches save     | and tests/test_record.py                     |
+|     |                                              |          | VBE. A planted layout fault opens the        |                                              |
+|     |                                              |          | start-up injector. Failure note "Power-up    |                                              |
+|     |                                              |          | rows pass a core that never started"         |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R18 | converting and model_agreement compare       | serious  | Lone NMOS switches of minimum width on the   | model_residue at every corner and            |
+|     | 128-cycle counts within ±2, about ±11 °C,    |          | summing node and top plates; vcm generator   | temperature of the convert bench (3.5 mV);   |
+|     | while the trimmed reading is claimed to 0.5  |          | in six slices; a reset with a late dummy;    | first_conversion_residue;                    |
+|     | °C. Read at the end of each phase 1, every   |          | the strobe with the bottom plates, so the    | summing_junction_leak at 0 and 85 °C at      |
+|     | transfer lost 0.12 to 0.40 mV, from PMOS     |          | reset opens before the comparator's kick.    | every corner; tests/test_residue.py and      |
+|     | switches leaking into the summing node and   |          | The model takes ΔVBE(T) with the slope tn,   | tests/test_model.py                          |
+|     | vcm not settled within a phase, and the      |          | and the summing node's current and C_u from  |                                              |
+|     | model's ΔVBE held r constant                 |          | the summing_leak bench. Failure notes        |                                              |
+|     |                                              |          | "Leakage into the summing node", "vcm not    |                                              |
+|     |                                              |          | settled within a phase", "Integrator reset   |                                              |
+|     |                                              |          | released inside a kick", "Model's ΔVBE       |                                              |
+|     |                                              |          | without the core's slope"                    |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R19 | The trim bench read 0 to 85 °C in 5 °C       | minor    | The bench reads on a 0.25 °C grid, 341 full  | trim bench at every corner                   |
 |     | steps, but one count is about 0.7 °C, so 18  |          | 1024-cycle conversions of the same model in  | (reading_temperature and its mismatch and    |
@@ -123,6 +137,12 @@ The findings, their severity, fix and coverage are listed in the following table
 |     |                                              |          | ss_cold and ff_hot, each run in 40 to 48 s,  |                                              |
 |     |                                              |          | and 0.56 to 0.73 °C over the 12 mismatch     |                                              |
 |     |                                              |          | samples at tt                                |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R20 | The OTA's gain fell to 60 dB at 0.30 V and   | minor    | vcm lifted by 32 µm bottom devices in its    | ota_swing_gain at every corner and           |
+|     | 49 dB at 0.25 V at ff_hot, where vcm was     |          | diode, to 0.47, 0.50 and 0.49 V at tt,       | temperature of the convert bench: 70 dB or   |
+|     | 0.3975 V and the integrator swings to about  |          | ss_cold and ff_hot; the comparator benches   | more from 44 mV below the lowest settled     |
+|     | vcm − 0.11 V, while the model takes the gain |          | at 0.49 V. Failure note "OTA gain lost at    | output to 44 mV above the highest            |
+|     | at vcm                                       |          | the bottom of the swing"                     |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R21 | The flow's constraint gave sel and int_rst   | minor    | Output delay of sel and int_rst is the       | flow bench (flow_setup_slack,                |
 |     | an output delay of 20 % of the period, so    |          | period less 105 ns, the shortest non-overlap | flow_hold_slack, flow_violations)            |
@@ -167,6 +187,16 @@ The findings, their severity, fix and coverage are listed in the following table
 |     |                                              |          | controller built for 16 cycles. At tt done   |                                              |
 |     |                                              |          | came after 16 edges, and 7 ones on the pins  |                                              |
 |     |                                              |          | and from sel (schematic with extracted core) |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
+| R26 | The datasheet gave no vddd range, input      | minor    | Datasheet Sections 2, 3.2 and 7 give the     | Reading the documents; tests/test_record.py  |
+|     | levels, clock tolerance, idle or vddd power, |          | interface, the power-up wait of 50 µs and    | (worst value in both orders and for each     |
+|     | or power-up wait; the mismatch records'      |          | the measured idle and vddd power; the        | kind of limit)                               |
+|     | Worst column gave the value farthest from    |          | records take as worst the sample nearest to  |                                              |
+|     | the mean; the error budget cited a plan that |          | or beyond its limit; the error budget cites  |                                              |
+|     | is not in the project; the quantisation step |          | its own runs; the README points to the       |                                              |
+|     | was 0.8 °C in one document and 0.7 °C in     |          | datasheet for every figure                   |                                              |
+|     | another; the README repeated the datasheet's |          |                                              |                                              |
+|     | tables                                       |          |                                              |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 
 2. Review of the first landing

@@ -115,14 +115,34 @@ wrdata convert.dat v(clk) v(xtop.sel_drive) v(xtop.rst_drive) v(vdda) idda injec
 """
 
 
+def whole_circuit(corner, controller, stop, progress=False, **timing):
+    """Columns of the whole circuit run to stop with the co-simulated controller, as (time, {name: values}).
+
+    A stall at the first charge tolerance runs once more at the second.
+    """
+    if not controller.is_file():
+        raise MeasurementError(f"{controller} is missing; run make")
+    link = corner.folder / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(controller.resolve())
+    for attempt, charge_tolerance in enumerate(CHARGE_TOLERANCES, 1):
+        try:
+            simulate(corner, "convert", conversion_deck(corner, stop, charge_tolerance, **timing), progress=progress)
+            break
+        except MeasurementError as error:
+            if "Timestep too small" not in str(error) or attempt == len(CHARGE_TOLERANCES):
+                raise
+            print(f"note: attempt {attempt} stalled with chgtol={charge_tolerance:g}; "
+                  f"rerun with {CHARGE_TOLERANCES[attempt]:g}", file=sys.stderr)
+    print(f"solver_attempts = {attempt}")
+    return read_wrdata(corner.folder / "convert.dat", WAVES)
+
+
 def main():
     try:
         corner = Corner()
         if not COSIM.is_file():
             raise MeasurementError(f"{COSIM} is missing; run make")
-        link = corner.folder / "ctrl.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(COSIM.resolve())
 
         # Model, with its parameters from block runs at this corner
         runs, voltages = block_runs(corner)
@@ -140,17 +160,7 @@ def main():
 
         # Transistors
         stop = CONVERSION_START + (CYCLES + 1.5) * PERIOD
-        for attempt, charge_tolerance in enumerate(CHARGE_TOLERANCES, 1):
-            try:
-                simulate(corner, "convert", conversion_deck(corner, stop, charge_tolerance), progress=True)
-                break
-            except MeasurementError as error:
-                if "Timestep too small" not in str(error) or attempt == len(CHARGE_TOLERANCES):
-                    raise
-                print(f"note: attempt {attempt} stalled with chgtol={charge_tolerance:g}; "
-                      f"rerun with {CHARGE_TOLERANCES[attempt]:g}", file=sys.stderr)
-        print(f"solver_attempts = {attempt}")
-        time, wave = read_wrdata(corner.folder / "convert.dat", WAVES)
+        time, wave = whole_circuit(corner, COSIM, stop, progress=True)
         release = reset_release(time, wave["rst"], corner.vddd)
         bits = transfer_bits(time, wave["clk"], wave["sel"], release, CYCLES, corner.vddd)
         count = ones(bits, CYCLES)

@@ -6,14 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .convert import CHARGE_TOLERANCES, COUNT_PINS, PERIOD, WAVES, conversion_deck
+from .convert import COUNT_PINS, PERIOD, whole_circuit
 from .count import done_edges, ones, pins_count, reset_release, transfer_bits
 from .model import steered_states
 from .parameters import block_runs
 from .power import mean_power
-from .powerup import Corner, simulate
+from .powerup import Corner
 from .residue import phase1_states, residue
-from .waveform import MeasurementError, read_wrdata
+from .waveform import MeasurementError
 
 # The Makefile builds the co-simulated controller for this length.
 CYCLES = 16
@@ -69,24 +69,8 @@ def figures(time, wave, supply):
 def main():
     try:
         corner = Corner()
-        if not COSIM.is_file():
-            raise MeasurementError(f"{COSIM} is missing; run make")
-        link = corner.folder / "ctrl.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(COSIM.resolve())
-
-        for attempt, charge_tolerance in enumerate(CHARGE_TOLERANCES, 1):
-            try:
-                simulate(corner, "convert", conversion_deck(corner, STOP, charge_tolerance, clock_start=CLOCK_START,
-                                                            reset_release=RESET_RELEASE, start_at=START_AT))
-                break
-            except MeasurementError as error:
-                if "Timestep too small" not in str(error) or attempt == len(CHARGE_TOLERANCES):
-                    raise
-                print(f"note: attempt {attempt} stalled with chgtol={charge_tolerance:g}; "
-                      f"rerun with {CHARGE_TOLERANCES[attempt]:g}", file=sys.stderr)
-        print(f"solver_attempts = {attempt}")
-        time, wave = read_wrdata(corner.folder / "convert.dat", WAVES)
+        time, wave = whole_circuit(corner, COSIM, STOP, clock_start=CLOCK_START, reset_release=RESET_RELEASE,
+                                   start_at=START_AT)
         found, bits, states = figures(time, wave, corner.vddd)
         for name, value in found:
             print(f"{name} = {value:.6g}")

@@ -40,13 +40,13 @@ Each block is one file, listed in the following table. The analog blocks are han
 |---|---|---|
 | PTAT core | cells/ptat_core.sp | Qa (8 units), Qb, Q4 (8 units split 4 : 4), cascoded PMOS mirror in common-centroid halves, current-sensing start-up |
 | OTA | cells/ota.sp | single-ended folded cascode, PMOS input, biased from the core's diverted collector |
-| Front end | cells/sc_frontend.sp | 9·C_u on ΔVBE, C_u on VBE, C_int = 10·C_u, integrator reset, vcm generator |
+| Front end | cells/sc_frontend.sp | 9·C_u on ΔVBE, C_u on VBE, C_int = 10·C_u, lone NMOS switches on the summing node and top plates, integrator reset with a dummy, vcm generator |
 | Comparator | cells/comparator.sp | StrongARM with PMOS input pair and SR latch |
 | Clock generator | cells/clockgen.sp | non-overlapping phases, delayed bottom-plate phases, selected transfer, strobe |
 | Top level | cells/wastherm.sp | the blocks, the co-simulated controller, logic drivers on vddd and wire loads |
 | Controller | rtl/wastherm_ctrl.sv | conversion sequence, one-cycle loop delay, ones counter |
 | Controller flow | flow/config.mk, flow/constraint.sdc, flow/report.tcl | settings of the stock OpenROAD flow, clock, ports and 5 % derates, slack at each corner and unrouted nets; wastherm/flow.py runs it into build/flow (`make flow`) |
-| Model | model/wastherm_model.sv | real-number model of the sensor with the controller inside: VBE(T) and ΔVBE(T) of the core in their physical form, the charge balance with the OTA's finite gain and offset, and the comparator's offset |
+| Model | model/wastherm_model.sv | real-number model of the sensor with the controller inside: VBE(T) and ΔVBE(T) of the core in their physical form, the charge balance with the OTA's finite gain and offset, the current into the summing node, and the comparator's offset |
 | Model parameters | wastherm/parameters.py | the core's VBE and ΔVBE from 0 to 85 °C, the OTA's gain and offset, the comparator's offset and the capacitor ratios, from block runs at the corner and mismatch sample of each run |
 | Trim | wastherm/trim.py, wastherm/reading.py | two-point trim at 10 and 75 °C, and the trim bench, which reads 0 to 85 °C on a 0.25 °C grid from full 1024-cycle conversions of the model, all in one run of the model |
 | Logic testbenches | benches/logic_tb.sv, benches/logic_reset_tb.sv | self-checking conversions of the model and the controller's reset test with unknown inputs, in Icarus Verilog |
@@ -61,12 +61,12 @@ The documents are listed in the following table.
 | doc/datasheet.rst | sensor datasheet: ports, conversion timing, characteristics at each corner, noise estimate, trim, power, area, limitations |
 | doc/ptat_core.rst | PTAT core datasheet: design, split factor, performance, limitations, layout |
 | doc/error_budget.rst | offset and start-up budget, from which the mismatch rows take their limits |
-| doc/design_review.rst | findings of the design reviews (R1 to R16), with fix and covering bench |
+| doc/design_review.rst | findings of the design reviews (R1 to R26), with fix and covering bench |
 | doc/failures/ | one note for each design failure, with its cause and fix |
 | records/crossings.txt | each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`) |
 | records/supply_ramps.txt | core start-up after supply ramps of 1 µs to 1 ms at tt, ss_cold and ff_hot (`make supply_ramps`) |
-| records/mismatch.txt | 200 fixed-seed mismatch samples of the start-up, the offsets, VBE and ΔVBE (`make mismatch`) |
-| records/trim_mismatch.txt | trimmed reading of the model over 200 fixed-seed mismatch samples (`make trim_mismatch`) |
+| records/mismatch.txt | 200 fixed-seed mismatch samples of the start-up, the offsets, VBE and ΔVBE (`make mismatch`); not rerun since the front end, vcm, strobe and core were changed, so it holds the circuit of commit 03d0e7f |
+| records/trim_mismatch.txt | trimmed reading of the model over 200 fixed-seed mismatch samples (`make trim_mismatch`); not rerun since those changes, so it holds the circuit and the 5 °C grid of commit 03d0e7f |
 | records/noise.txt | noise estimate of VBE, ΔVBE and the sampled front end at tt, from .noise (`make noise`) |
 
 ## 3. Building and testing
