@@ -140,8 +140,8 @@ The findings, their severity, fix and coverage are listed in the following table
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R20 | The OTA's gain fell to 60 dB at 0.30 V and   | minor    | vcm lifted by 32 µm bottom devices in its    | ota_swing_gain at every corner and           |
 |     | 49 dB at 0.25 V at ff_hot, where vcm was     |          | diode, to 0.47, 0.50 and 0.49 V at tt,       | temperature of the convert bench: 70 dB or   |
-|     | 0.3975 V and the integrator swings to about  |          | ss_cold and ff_hot; the comparator benches   | more from 44 mV below the lowest settled     |
-|     | vcm − 0.11 V, while the model takes the gain |          | at 0.49 V. Failure note "OTA gain lost at    | output to 44 mV above the highest            |
+|     | 0.3975 V and the integrator swings to about  |          | ss_cold and ff_hot; the comparator benches   | more from 47 mV below the lowest settled     |
+|     | vcm − 0.11 V, while the model takes the gain |          | at 0.49 V. Failure note "OTA gain lost at    | output to 47 mV above the highest            |
 |     | at vcm                                       |          | the bottom of the swing"                     |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R21 | The flow's constraint gave sel and int_rst   | minor    | Output delay of sel and int_rst is the       | flow bench (flow_setup_slack,                |

@@ -45,7 +45,7 @@ The two-point trim at 10 and 75 °C removes a shift of the count and a change of
 
 A constant V_os adds to ΔVBE, which is linear in temperature, and the trim removes it. It also raises the denominator of μ by (α − 1)·V_os, which lowers the counts per kelvin by the factor 1/(1 + (α − 1)·V_os/D). A fixed quantisation step then spans more of a kelvin, so the quantisation error at the ends grows by 0.8 °C·(α − 1)/D = 5.7 °C per volt of V_os. A hand model of μ from the equation above, with VBE of Qb from the ratio bench at ss_cold (0, 27 and 85 °C) and ΔVBE proportional to temperature, moves the curvature residual after trim from 0.040 °C at V_os = 0 to 0.019 °C at 20 mV, so that term needs no share. The drift of V_os with temperature is removed by the trim only where it is a straight line. Over twelve mismatch samples at tt, V_os at 27 °C lies within 8.8 µV of the line through its values at 0 and 85 °C, which is 0.05 °C (signoff sim ota_offset, --samples 12, at 0, 27 and 85 °C, schematic, one sample stalled at 0 °C and is left out).
 
-A constant V_c shifts every count by the same fraction of a count, which the trim removes completely. V_c instead moves the integrator's swing, which centres on vcm + V_c. Under mismatch vcm itself has a sigma of 12.9 mV (ota_offset, tt, 12 samples, schematic). The OTA must therefore keep its gain from 18 + 2·12.9 = 44 mV below the lowest settled output of a conversion with nominal devices to 44 mV above the highest, which the ota_swing_gain row holds at 70 dB or more.
+A constant V_c shifts every count by the same fraction of a count, which the trim removes completely. V_c instead moves the integrator's swing, which centres on vcm + V_c. Under mismatch vcm itself had a sigma of 12.9 mV (ota_offset, tt, 12 samples, schematic), and has 14.3 mV with the vcm generator of finding R20 (signoff sim ota_offset of 2026-12-26, 12 samples). The OTA must therefore keep its gain from 18 + 2·14.3 = 47 mV below the lowest settled output of a conversion with nominal devices to 47 mV above the highest, which the ota_swing_gain row holds at 70 dB or more.
 
 The budget is listed in the following table.
 
@@ -76,8 +76,9 @@ Each mismatch row holds every one of 12 fixed-seed samples at tt, 1.2 V and 27 �
 +================================+==================+============================================================+
 | ota_offset                     | ±17 mV           | 0.1 °C of the trimmed reading at 5.7 °C per volt           |
 +--------------------------------+------------------+------------------------------------------------------------+
-| comparator_offset              | ±18 mV           | with twice the 12.9 mV sigma of vcm, the 44 mV margin of   |
-|                                |                  | the OTA's gain beyond the integrator's swing               |
+| comparator_offset              | ±18 mV           | the 44.5 mV below the integrator's swing that the first    |
+|                                |                  | design left, less twice the 12.9 mV sigma of vcm; the OTA  |
+|                                |                  | now keeps its gain 47 mV beyond the swing (Section 3)      |
 +--------------------------------+------------------+------------------------------------------------------------+
 | startup_mismatch_settle        | at most 200 µs   | the specification's power_up limit                         |
 +--------------------------------+------------------+------------------------------------------------------------+
@@ -95,7 +96,7 @@ The rows that hold the transistors to the model take their limits as follows. A 
 | first_conversion_residue       | at most 0.44 mV  | the same, after the 16 transfers of the first conversion   |
 +--------------------------------+------------------+------------------------------------------------------------+
 | ota_swing_gain                 | at least 70 dB   | the OTA's gain at vcm that the model's finite-gain term    |
-|                                |                  | takes, held over the swing of a conversion with the 44 mV  |
+|                                |                  | takes, held over the swing of a conversion with the 47 mV  |
 |                                |                  | margin of Section 3                                        |
 +--------------------------------+------------------+------------------------------------------------------------+
 | summing_junction_leak          | at most 0.2 pA   | 0.2 pA for 10 µs on C_int is 8 µV a transfer, a third of   |

@@ -35,10 +35,10 @@ START_AT = 262.5e-6
 CONVERSION_START = 280e-6
 
 # Swing margin
-# The comparator's offset limit of 18 mV and twice the 12.9 mV sigma of vcm
+# The comparator's offset limit of 18 mV and twice the 14.3 mV sigma of vcm
 # under mismatch, by which the integrator's swing can move in a mismatch
-# sample (error budget, Section 4).
-SWING_MARGIN = 0.044
+# sample (error budget, Section 3).
+SWING_MARGIN = 0.047
 
 # Solver
 # At the default charge tolerance of 10 fC the whole circuit stalls ngspice

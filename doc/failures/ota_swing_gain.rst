@@ -15,4 +15,4 @@ The output leaves saturation through its NMOS cascode. At ff_hot the folding nod
 3. Fix
 ======
 
-vcm is lifted instead of the cascode's bias, since the input pair and the sinks have no headroom to spare at 1.08 V. The long bottom devices of the vcm diode are 32 µm, which puts more of vcm on a drop that rises with temperature. vcm is 0.47 V at tt, 0.50 V at ss_cold and 0.49 V at ff_hot (powered-up block runs, schematic), and the gain stays above 70 dB from 44 mV below the lowest settled output of a conversion to 44 mV above the highest (row ota_swing_gain, convert bench). The comparator benches take their common mode at 0.49 V to match, and the comparator still decides at 1 mV in 2.6 ns at ss_cold.
+vcm is lifted instead of the cascode's bias, since the input pair and the sinks have no headroom to spare at 1.08 V. The long bottom devices of the vcm diode are 32 µm, which puts more of vcm on a drop that rises with temperature. vcm is 0.47 V at tt, 0.50 V at ss_cold and 0.49 V at ff_hot (powered-up block runs, schematic), and the gain stays above 70 dB from 47 mV below the lowest settled output of a conversion to 47 mV above the highest (row ota_swing_gain, convert bench). The comparator benches take their common mode at 0.49 V to match, and the comparator still decides at 1 mV in 2.6 ns at ss_cold.
