@@ -74,6 +74,11 @@ rrs   rs    high 10k
 * The node noise in that band holds part of the switches' own noise, which
 * the kT/C figures count again, so the estimate errs high.
 
+* A shunt of 1 Pohm on every node adds 0.4 fA and no noise of note to any
+* node, and lets ngspice find the operating points of the front end of lone
+* NMOS switches, which failed without it
+.option rshunt=1e15
+
 .control
 save all
 op
@@ -158,9 +163,11 @@ echo "ota_noise_low_uv = $&ota_low_uv"
 echo "ota_noise_uv = $&ota_wide_uv"
 
 * Count slope
-* mu = alpha*dVBE / (VBE + alpha*dVBE), from operating points 5 K either side
-let cold = kelvin - 273.15 - 5
-let hot = kelvin - 273.15 + 5
+* mu = alpha*dVBE / (VBE + alpha*dVBE), from operating points at the bench's
+* temperature and 10 K above. A sweep that started 5 K below it failed to
+* find its first operating point with the front end of lone NMOS switches.
+let cold = kelvin - 273.15
+let hot = kelvin - 273.15 + 10
 dc temp $&cold $&hot 10
 set sweep_plot = $curplot
 setplot $op_plot

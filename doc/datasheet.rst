@@ -299,38 +299,38 @@ The noise of a reading is an estimate, because ngspice has no periodic noise ana
 
 The incremental loop weighs every transfer of a conversion equally, so the count follows the mean of the sampled voltages. Noise that changes from cycle to cycle is averaged over the 1024·(1 − μ) transfers of ΔVBE and the 1024·μ transfers of VBE, and its variance falls with their number. Noise slower than 1/(2·10.24 ms) = 48.8 Hz is common to all samples of a conversion and is taken whole. Noise below 1 Hz is left out, because it moves successive readings together as a drift. The wide band of each voltage ends at the noise bandwidth of its sampling capacitor with the on-resistance of its switches. Each transfer takes kT/C twice (sampling and transfer), and the total is referred to the reading through the sensitivity of μ and the count slope at the operating point. The OTA's noise enters each transfer as its offset does, as α·v on a ΔVBE transfer and v on a VBE transfer in units of C_u, and moves the count by that charge over VBE + α·ΔVBE. Its low band therefore moves the count by 1024·α·(VBE + ΔVBE)/(VBE + α·ΔVBE)² per volt, about 5000 counts a volt at tt. Its flicker noise below 1 Hz is a drift after the trim, and is not part of the figures.
 
-The figures are given in the following table, from ``make noise`` at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics.
+The figures are given in the following table, from ``make noise`` of 2026-12-26 at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics.
 
 +----------------------------------------------+------------------+
 | Figure                                       | Value            |
 +==============================================+==================+
-| ΔVBE noise, 1 to 48.8 Hz                     | 34.3 µV rms      |
+| ΔVBE noise, 1 to 48.8 Hz                     | 33.6 µV rms      |
 +----------------------------------------------+------------------+
-| ΔVBE noise, 48.8 Hz to 102.9 MHz             | 354 µV rms       |
+| ΔVBE noise, 48.8 Hz to 70.7 MHz              | 365 µV rms       |
 +----------------------------------------------+------------------+
-| VBE noise, 1 to 48.8 Hz                      | 50.7 µV rms      |
+| VBE noise, 1 to 48.8 Hz                      | 49.8 µV rms      |
 +----------------------------------------------+------------------+
-| VBE noise, 48.8 Hz to 270.2 MHz              | 574 µV rms       |
+| VBE noise, 48.8 Hz to 238.5 MHz              | 509 µV rms       |
 +----------------------------------------------+------------------+
 | kT/C of one sampling of α·C_u (nine units)   | 136.7 µV rms     |
 +----------------------------------------------+------------------+
 | kT/C of one sampling of C_u (24.64 fF)       | 410.1 µV rms     |
 +----------------------------------------------+------------------+
-| OTA noise at the summing node, 1 to 48.8 Hz  | 39.0 µV rms      |
+| OTA noise at the summing node, 1 to 48.8 Hz  | 40.1 µV rms      |
 +----------------------------------------------+------------------+
-| OTA noise at the summing node, 48.8 Hz to    | 382 µV rms       |
-| 270.2 MHz                                    |                  |
+| OTA noise at the summing node, 48.8 Hz to    | 426 µV rms       |
+| 238.5 MHz                                    |                  |
 +----------------------------------------------+------------------+
-| The OTA's share of the count noise           | 0.21 counts rms  |
+| The OTA's share of the count noise           | 0.22 counts rms  |
 +----------------------------------------------+------------------+
-| Noise of a 1024-cycle count                  | 0.27 counts rms  |
+| Noise of a 1024-cycle count                  | 0.28 counts rms  |
 +----------------------------------------------+------------------+
-| Noise of one reading                         | 0.18 °C rms      |
+| Noise of one reading                         | 0.19 °C rms      |
 +----------------------------------------------+------------------+
 
-The OTA gives 0.21 counts rms and the core and sampling 0.18 counts rms, and both shares come mostly from their low bands. The OTA's low band of 39 µV is common to the 1024 transfers and moves the count by about 0.19 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
+The OTA gives 0.22 counts rms and the core and sampling 0.17 counts rms, and both shares come mostly from their low bands. The OTA's low band of 40 µV is common to the 1024 transfers and moves the count by about 0.19 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
 
-The quantisation step of a trimmed reading is one count, 0.691 to 0.707 °C at the three corners (trim bench, Section 4.3), so quantisation alone leaves up to about ±0.7 °C, as much as the worst errors found. The noise of one reading is well below it.
+The quantisation step of a trimmed reading is one count, the trim slope of Section 4.3, and it leaves as much error as the worst errors found there. The noise of one reading is well below it.
 
 6. Trim
 =======

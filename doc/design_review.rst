@@ -177,16 +177,16 @@ The findings, their severity, fix and coverage are listed in the following table
 |     |                                              |          | rises from 0.18 to 0.27 counts rms, the      |                                              |
 |     |                                              |          | reading noise from 0.12 to 0.18 °C rms (tt)  |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
-| R25 | Every whole-circuit run held the clock low   | minor    | The first_conversion bench: supplies ramped  | first_conversion bench at tt                 |
-|     | until 225 µs and started after 262 µs, so no |          | over 10 µs, clock running from zero, rst_n   | (first_conversion_length,                    |
-|     | run had the clock running from power-up or   |          | released at 12.5 µs, and start asserted 50   | first_conversion_count);                     |
-|     | start asserted soon after it                 |          | µs after the end of the ramp, the power-up   | tests/test_integrator.py and                 |
-|     |                                              |          | wait for the datasheet (more than four times | tests/test_first_conversion.py               |
-|     |                                              |          | the slowest start-up, 9.3 µs after a 10 µs   |                                              |
-|     |                                              |          | ramp at ss_cold); the co-simulated           |                                              |
+| R25 | Every whole-circuit run held the clock low   | minor    | The first_conversion bench: supplies ramped  | first_conversion_length,                     |
+|     | until 225 µs and started after 262 µs, so no |          | over 10 µs, clk running from zero, rst_n     | first_conversion_count and                   |
+|     | run had the clock running from power-up or   |          | released at 12.5 µs and start asserted 50 µs | first_conversion_residue at tt;              |
+|     | start asserted soon after it                 |          | after the end of the ramp, the datasheet's   | tests/test_first_conversion.py and           |
+|     |                                              |          | power-up wait, with the co-simulated         | tests/test_residue.py                        |
 |     |                                              |          | controller built for 16 cycles. At tt done   |                                              |
-|     |                                              |          | came after 16 edges, and 7 ones on the pins  |                                              |
-|     |                                              |          | and from sel (schematic with extracted core) |                                              |
+|     |                                              |          | came after 16 edges, 7 ones on the pins and  |                                              |
+|     |                                              |          | from sel, and the integrator followed the    |                                              |
+|     |                                              |          | model within 0.047 mV (signoff sim of        |                                              |
+|     |                                              |          | 2026-12-26, schematic with extracted core)   |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R26 | The datasheet gave no vddd range, input      | minor    | Datasheet Sections 2, 3.2 and 7 give the     | Reading the documents; tests/test_record.py  |
 |     | levels, clock tolerance, idle or vddd power, |          | interface, the power-up wait of 50 µs and    | (worst value in both orders and for each     |

@@ -41,7 +41,7 @@ Untrimmed, an OTA offset reads as a ΔVBE error, so 1 mV is about 5.5 °C at 0.1
 3. Trimmed reading
 ==================
 
-The two-point trim at 10 and 75 °C removes a shift of the count and a change of its slope. The error after trim is ±2.0 °C. Quantisation takes up to one count, 0.8 °C, and curvature with α = 9 and the OTA's finite gain take 0.1 °C, which leaves 1.1 °C. Both are in the model, so the trim bench's worst reading error holds them.
+The two-point trim at 10 and 75 °C removes a shift of the count and a change of its slope. The error after trim is ±2.0 °C. Quantisation, up to one count, is allotted 0.8 °C, more than the trim slope of one count at any corner (sensor datasheet, Section 4.3), and curvature with α = 9 and the OTA's finite gain take 0.1 °C, which leaves 1.1 °C. Both are in the model, so the trim bench's worst reading error holds them.
 
 A constant V_os adds to ΔVBE, which is linear in temperature, and the trim removes it. It also raises the denominator of μ by (α − 1)·V_os, which lowers the counts per kelvin by the factor 1/(1 + (α − 1)·V_os/D). A fixed quantisation step then spans more of a kelvin, so the quantisation error at the ends grows by 0.8 °C·(α − 1)/D = 5.7 °C per volt of V_os. A hand model of μ from the equation above, with VBE of Qb from the ratio bench at ss_cold (0, 27 and 85 °C) and ΔVBE proportional to temperature, moves the curvature residual after trim from 0.040 °C at V_os = 0 to 0.019 °C at 20 mV, so that term needs no share. The drift of V_os with temperature is removed by the trim only where it is a straight line. Over twelve mismatch samples at tt, V_os at 27 °C lies within 8.8 µV of the line through its values at 0 and 85 °C, which is 0.05 °C (signoff sim ota_offset, --samples 12, at 0, 27 and 85 °C, schematic, one sample stalled at 0 °C and is left out).
 
@@ -52,7 +52,7 @@ The budget is listed in the following table.
 +----------------------------------------------+---------+-----------------------------------------------+
 | Share                                        | Error   | Source                                        |
 +==============================================+=========+===============================================+
-| Quantisation at the ends of the range        | 0.8 °C  | one count, in the model                       |
+| Quantisation at the ends of the range        | 0.8 °C  | allotted to one count, in the model           |
 +----------------------------------------------+---------+-----------------------------------------------+
 | Curvature and finite OTA gain                | 0.1 °C  | in the model                                  |
 +----------------------------------------------+---------+-----------------------------------------------+
