@@ -113,9 +113,19 @@ The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13
 
 start must be asserted no earlier than 50 µs after vdda has reached its final value. The slowest start-up of the core takes 9.3 µs after the end of a 10 µs ramp (power_up, ss_cold) and 11.5 µs after a 1 µs ramp (supply-ramp record, ss_cold), so the wait holds more than four times the worst. The clock may run and rst_n may be released during the wait.
 
-The first_conversion bench checks this sequence at tt on the whole circuit (schematic with extracted core): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from FIRSTRUN.
+The first_conversion bench checks this sequence at tt on the whole circuit (schematic with extracted core): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from ``signoff sim signoff/wastherm.toml first_conversion`` of 2026-12-26.
 
-FIRSTTABLE
++---------------------------------------------+-----------+----------+
+| Figure                                      | Limit     | tt       |
++=============================================+===========+==========+
+| Rising clk edges from the fall of int_rst   | 16        | 16       |
+| to the rise of done                         |           |          |
++---------------------------------------------+-----------+----------+
+| Count on the pins less the ones of sel      | 0         | 0        |
++---------------------------------------------+-----------+----------+
+| Integrator state, transistors less model,   | ≤ 0.44 mV | 0.047 mV |
+| over the 16 transfers                       |           |          |
++---------------------------------------------+-----------+----------+
 
 4. Electrical characteristics
 =============================
@@ -135,48 +145,62 @@ The sensor is specified at the three corners of the following table. The logic s
 4.1 Nominal devices
 -------------------
 
-The characteristics with nominal devices are given in the following table. Every figure comes from the clean-clone CI sign-off runs of 2026-12-25 and 2026-12-26 (``signoff run signoff/wastherm.toml``), which gave the same value for every row that they share except the last two, in the bench and on the netlist that its row names. The last two rows come from the run of 2026-12-26, whose model takes the full parameter set of Section 4.2. The VBE and ΔVBE rows are at each corner's own temperature ("Wastherm PTAT core", Sections 4.2 and 5.1). The limits are those of the specification, or the project's own rows where the specification sets none. The transistor conversion runs the first 128 cycles of a conversion, and the model runs the same cycles at the same corner.
+The characteristics with nominal devices are given in the following table. Every figure comes from ``signoff sim signoff/wastherm.toml`` runs of 2026-12-26 on the present circuit, of the bench named in its row at all three corners, and the CI sign-off runs the same benches. The VBE rows are at each corner's own temperature ("Wastherm PTAT core", Sections 4.2 and 5.1). The limits are those of the specification, or the project's own rows where the specification sets none. The transistor conversion runs the first 128 cycles of a conversion, and the model runs the same cycles at the same corner. The integrator state is read at the end of each phase 1 and compared with the model's, steered by the transistors' own decisions.
 
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Parameter                  | Limit     | tt        | ss_cold    | ff_hot    | Bench      | Netlist          |
-+============================+===========+===========+============+===========+============+==================+
-| VBE of Qb                  |           | 623.6 mV  | 667.7 mV   | 533.1 mV  | ratio      | extracted core   |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| ΔVBE at 1.2 V              |           | 55.041 mV | 49.864 mV  | 66.323 mV | supply     | extracted core   |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| ΔVBE shift, 1.08 to 1.32 V | ≤ 0.1 %   | 0.0018 %  | 0.0015 %   | 0.0060 %  | supply     | extracted core   |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Collector-current ratio    | ≤ 1 %     | 0.0183 %  | 0.0175 %   | 0.0388 %  | ratio      | extracted core   |
-| error, worst of 0, 27 and  |           |           |            |           |            |                  |
-| 85 °C                      |           |           |            |           |            |                  |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Start-up after a 10 µs     | ≤ 200 µs  | 16.2 µs   | 19.3 µs    | 15.7 µs   | startup    | extracted core   |
-| supply ramp                |           |           |            |           |            |                  |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Start-up injector current  | ≤ 0.5 nA  | 0.0011 nA | 0.00016 nA | 0.011 nA  | convert    | schematic with   |
-| during a conversion, worst |           |           |            |           |            | extracted core   |
-| of 0, 27 and 85 °C         |           |           |            |           |            |                  |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Core loop phase margin     | ≥ 45°     | 65.3°     | 66.2°      | 63.8°     | core_loop  | extracted core   |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| OTA phase margin in the    | ≥ 60°     | 77.0°     | 79.3°      | 74.0°     | ota_loop   | schematic with   |
-| transfer phase             |           |           |            |           |            | extracted core   |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Comparator decision time   | ≤ 500 ns  | 1.05 ns   | 2.27 ns    | 0.63 ns   | comparator | schematic        |
-| at 1 mV                    |           |           |            |           |            |                  |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Clock phase non-overlap    | ≥ 50 ns   | 149 ns    | 253 ns     | 105 ns    | clockgen   | schematic        |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Ones of 128 cycles at 27   | ±2 counts | 0         | −1         | 0         | convert    | schematic with   |
-| °C, transistors less model |           |           |            |           |            | extracted core,  |
-|                            |           |           |            |           |            | and model        |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
-| Ones of 128 cycles at 0    | ±2 counts | 0         | 0          | 0         | convert    | schematic with   |
-| and 85 °C, transistors     |           |           |            |           |            | extracted core,  |
-| less model, worst          |           |           |            |           |            | and model        |
-+----------------------------+-----------+-----------+------------+-----------+------------+------------------+
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Parameter                  | Limit     | tt        | ss_cold    | ff_hot    | Bench        | Netlist          |
++============================+===========+===========+============+===========+==============+==================+
+| VBE of Qb                  |           | 623.6 mV  | 667.7 mV   | 533.2 mV  | convert      | extracted core   |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| ΔVBE at 1.2 V              |           | 55.039 mV | 49.862 mV  | 66.323 mV | supply       | extracted core   |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| ΔVBE shift, 1.08 to 1.32 V | ≤ 0.1 %   | 0.0018 %  | 0.0015 %   | 0.0048 %  | supply       | extracted core   |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Collector-current ratio    | ≤ 1 %     | 0.0098 %  | 0.0058 %   | 0.0337 %  | ratio        | extracted core   |
+| error, worst of 0, 27 and  |           |           |            |           |              |                  |
+| 85 °C                      |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Start-up after a 10 µs     | ≤ 200 µs  | 15.9 µs   | 18.9 µs    | 15.6 µs   | startup      | extracted core   |
+| supply ramp                |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Start-up injector current  | ≤ 0.5 nA  | 0.0012 nA | 0.00016 nA | 0.012 nA  | convert      | schematic with   |
+| during a conversion, worst |           |           |            |           |              | extracted core   |
+| of 0, 27 and 85 °C         |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Core loop phase margin     | ≥ 45°     | 60.2°     | 61.5°      | 58.0°     | core_loop    | extracted core   |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| OTA phase margin in the    | ≥ 60°     | 77.5°     | 79.4°      | 75.9°     | ota_loop     | schematic with   |
+| transfer phase             |           |           |            |           |              | extracted core   |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| OTA gain over the swing of | ≥ 70 dB   | 74.4 dB   | 74.4 dB    | 72.6 dB   | convert      | schematic with   |
+| a conversion and 47 mV     |           |           |            |           |              | extracted core   |
+| beyond, worst of 0, 27 and |           |           |            |           |              |                  |
+| 85 °C                      |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Junction leakage into the  | ≤ 0.2 pA  | 0.077 pA  | 0.076 pA   | 0.080 pA  | summing_leak | schematic with   |
+| summing node, worst of 0   |           |           |            |           |              | extracted core   |
+| and 85 °C                  |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Comparator decision time   | ≤ 500 ns  | 1.07 ns   | 2.57 ns    | 0.64 ns   | comparator   | schematic        |
+| at 1 mV                    |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Clock phase non-overlap    | ≥ 50 ns   | 149 ns    | 253 ns     | 105 ns    | clockgen     | schematic        |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Ones of 128 cycles at 27   | ±2 counts | 0         | +1         | 0         | convert      | schematic with   |
+| °C, transistors less model |           |           |            |           |              | extracted core,  |
+|                            |           |           |            |           |              | and model        |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Ones of 128 cycles at 0    | ±2 counts | 0         | 0          | 0         | convert      | schematic with   |
+| and 85 °C, transistors     |           |           |            |           |              | extracted core,  |
+| less model, worst          |           |           |            |           |              | and model        |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
+| Integrator state,          | ≤ 3.5 mV  | 0.47 mV   | 2.12 mV    | 2.24 mV   | convert      | schematic with   |
+| transistors less model,    |           |           |            |           |              | extracted core,  |
+| over 128 transfers, worst  |           |           |            |           |              | and model        |
+| of 0, 27 and 85 °C         |           |           |            |           |              |                  |
++----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 
-At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count 57 ones.
+At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count 57 ones. The mean current into the summing node, which the model takes (Section 4.2), is at most 2.1 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.08 pA.
 
 4.2 Model parameters
 --------------------
@@ -271,20 +295,20 @@ The integrator output of the transistor conversion at tt and 27 °C (convert ben
 4.4 Mismatch
 ------------
 
-The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch``, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Both 200-sample records ran on the circuit of commit 03d0e7f, before the core was redrawn and before the front end, vcm generator and strobe of findings R18 and R20 were changed, and were not run again on this circuit. The 12 samples of each mismatch row run on this circuit in every sign-off. One comparator sample of the 200 trips at +18.25 mV, outside its limit, while the 12 samples of the sign-off run lie within −16.25 and +9.75 mV ("Wastherm offset and start-up budget", Section 5). The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs.
+The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Two samples of the OTA offset bench and one of the comparator offset bench stalled the solver where the core snaps on and have no value, so those rows hold 198 and 199 samples. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record ran on the circuit of commit 03d0e7f, before the core was redrawn and before the front end, vcm generator and strobe of findings R18 and R20 were changed, and on the 5 °C grid. The 12 samples of each mismatch row run on the present circuit in every sign-off.
 
 +------------------------------------+----------------------+----------+----------+
 | Figure                             | Range                | Sigma    | Limit    |
 +====================================+======================+==========+==========+
-| VBE of Qb                          | 611.3 to 637.1 mV    | 4.87 mV  |          |
+| VBE of Qb                          | 610.8 to 643.8 mV    | 4.26 mV  |          |
 +------------------------------------+----------------------+----------+----------+
-| ΔVBE                               | 46.69 to 63.21 mV    | 3.40 mV  |          |
+| ΔVBE                               | 46.87 to 69.28 mV    | 2.95 mV  |          |
 +------------------------------------+----------------------+----------+----------+
-| OTA input offset                   | −10.24 to +7.99 mV   | 3.29 mV  | ±17 mV   |
+| OTA input offset                   | −7.21 to +8.11 mV    | 3.11 mV  | ±17 mV   |
 +------------------------------------+----------------------+----------+----------+
-| Comparator offset                  | −16.25 to +18.25 mV  | 6.07 mV  | ±18 mV   |
+| Comparator offset                  | −13.25 to +15.75 mV  | 5.24 mV  | ±18 mV   |
 +------------------------------------+----------------------+----------+----------+
-| Start-up after a 10 µs supply ramp | 15.67 to 17.08 µs    | 0.23 µs  | ≤ 200 µs |
+| Start-up after a 10 µs supply ramp | 15.64 to 16.71 µs    | 0.20 µs  | ≤ 200 µs |
 +------------------------------------+----------------------+----------+----------+
 | Worst reading error after trim,    | 0 to 0.83 °C         | 0.16 °C  | ±2.0 °C  |
 | 0 to 85 °C                         |                      |          |          |
@@ -422,18 +446,25 @@ The trim is the Python module ``wastherm.trim``, whose interface is listed in th
 7. Power
 ========
 
-Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from POWERRUN. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
+Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from ``signoff sim`` runs of 2026-12-26 on the present circuit. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
 
-+----------------------------+----------------+-----------+-----------+------------------+
-| Figure                     | Limit          | Value     | Bench     | Netlist          |
-+============================+================+===========+===========+==================+
-| Mean vdda power during a   | ≤ 6 µW         | 1.95 µW   | convert   | schematic with   |
-| conversion                 | (stretch ≤ 3   |           |           | extracted core   |
-|                            | µW)            |           |           |                  |
-+----------------------------+----------------+-----------+-----------+------------------+
-| Mean supply current of the | ≤ 0.2 µA       | 0.144 µA  | clockgen  | schematic        |
-| clock generator            |                |           |           |                  |
-+----------------------------+----------------+-----------+-----------+------------------+
++----------------------------+----------------+-----------+------------------+------------------+
+| Figure                     | Limit          | Value     | Bench            | Netlist          |
++============================+================+===========+==================+==================+
+| Mean vdda power during a   | ≤ 6 µW         | 2.40 µW   | convert          | schematic with   |
+| conversion                 | (stretch ≤ 3   |           |                  | extracted core   |
+|                            | µW)            |           |                  |                  |
++----------------------------+----------------+-----------+------------------+------------------+
+| Mean vdda power while idle |                | 2.40 µW   | first_conversion | schematic with   |
+| with the clock running     |                |           |                  | extracted core   |
++----------------------------+----------------+-----------+------------------+------------------+
+| Mean vddd power of the     |                | 0.0014 µW | first_conversion | schematic with   |
+| logic drivers during a     |                |           |                  | extracted core   |
+| conversion                 |                |           |                  |                  |
++----------------------------+----------------+-----------+------------------+------------------+
+| Mean supply current of the | ≤ 0.2 µA       | 0.144 µA  | clockgen         | schematic        |
+| clock generator            |                |           |                  |                  |
++----------------------------+----------------+-----------+------------------+------------------+
 
 8. Area
 =======
@@ -449,7 +480,6 @@ The limitations of the present design and its verification are the following:
 - The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The transistors follow the model's integrator state within the model_residue limit over the 128 transfers that they run (Section 4.1), and the rest of a 1024-cycle conversion is the model's alone.
 - Each mismatch sample of the trim bench is drawn in the bench's own runs with the sample's seed, so its core and offsets have the spread of the other mismatch benches but are not the same draws.
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
-- One of 200 mismatch samples of the comparator trips at +18.25 mV against its ±18 mV limit.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
-- The 200-sample mismatch records ran on the circuit before findings R17 to R26 were repaired (Section 4.4).
+- The 200-sample trim mismatch record ran on the circuit before findings R17 to R26 were repaired, and three samples of the 200-sample mismatch record have no value (Section 4.4).
 - The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.
