@@ -200,7 +200,7 @@ The characteristics with nominal devices are given in the following table. Every
 | of 0, 27 and 85 °C         |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 
-At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count 57 ones. The mean current into the summing node, which the model takes (Section 4.2), is at most 2.1 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.08 pA.
+At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count 57 ones. The mean current into the summing node, which the model takes (Section 4.2), is at most 1.3 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.08 pA.
 
 4.2 Model parameters
 --------------------
@@ -215,22 +215,22 @@ of "Analysis and Design of Analog Integrated Circuits" (Gray, Hurst, Lewis and M
     C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v − C_u·(VBE − V_os) − I_leak·t       (VBE transfer, C_s = C_u)
     C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os) − I_leak·t    (ΔVBE transfer, C_s = α·C_u)
 
-where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. The values are those of the trim bench in ``signoff sim signoff/wastherm.toml trim`` of 2026-12-26 (extracted core, other blocks from their schematics).
+where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. The values are those of the trim bench in the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, extracted core, other blocks from their schematics).
 
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | Name       | Parameter                                 | tt          | ss_cold     | ff_hot      |
 +============+===========================================+=============+=============+=============+
-| vg0        | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98098 V   |
+| vg0        | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98089 V   |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | vbe_tr     | VBE(Tr) of Qb at Tr = 27 °C (tr_c)        | 623.60 mV   | 629.01 mV   | 620.29 mV   |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| eta        | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.187       |
+| eta        | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.191       |
 |            | current                                   |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | m          | temperature exponent of the operating     | 1           | 1           | 1           |
 |            | current, which is PTAT                    |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| r          | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0500      |
+| r          | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0501      |
 |            | at Tr                                     |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | tn         | relative slope of ΔVBE/(kT/q) per kelvin  | 1.69e-4     | 1.68e-4     | 1.75e-4     |
@@ -239,20 +239,20 @@ where v is the integrator output less vcm before the transfer and v' after it, t
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | cint_ratio | C_int over C_u                            | 10          | 10          | 10          |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| gain       | A, OTA open-loop gain at the corner's     | 7302        | 7640        | 6619        |
+| gain       | A, OTA open-loop gain at the corner's     | 7304        | 7640        | 6619        |
 |            | temperature                               |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| vos        | V_os, OTA input offset at the corner's    | +36.2 µV    | +17.3 µV    | +72.2 µV    |
+| vos        | V_os, OTA input offset at the corner's    | +36.2 µV    | +17.3 µV    | +71.0 µV    |
 |            | temperature                               |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | vc         | V_c, comparator offset                    | −0.248 mV   | −0.247 mV   | −0.248 mV   |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-| leak       | I_leak, mean current into the summing     | 0.72 pA     | 0.28 pA     | 2.07 pA     |
+| leak       | I_leak, mean current into the summing     | 0.67 pA     | 0.28 pA     | 1.28 pA     |
 |            | node                                      |             |             |             |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | cu         | C_u at the corner                         | 24.64 fF    | 27.04 fF    | 22.24 fF    |
 +------------+-------------------------------------------+-------------+-------------+-------------+
-|            | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.005 mV    |
+|            | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.004 mV    |
 +------------+-------------------------------------------+-------------+-------------+-------------+
 |            | largest ΔVBE fit residual                 | 0.003 mV    | 0.002 mV    | 0.010 mV    |
 +------------+-------------------------------------------+-------------+-------------+-------------+
@@ -262,33 +262,31 @@ The slope tn of ΔVBE/(kT/q) comes from the npn13G2 card's emission coefficient,
 4.3 Trimmed reading
 -------------------
 
-The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from ``signoff sim signoff/wastherm.toml trim`` at each corner (model, parameters from the extracted core and the schematics of the other blocks). Each run took 40 to 48 s on one core, of which the 341 conversions take about 3.5 s and the block runs the rest.
+The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, model, parameters from the extracted core and the schematics of the other blocks).
 
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Figure                             | Limit     | tt        | ss_cold   | ff_hot    |
 +====================================+===========+===========+===========+===========+
-| Worst reading error after trim,    | ±2.0 °C   | +0.51 °C  | +0.52 °C  | +0.60 °C  |
-| 0 to 85 °C                         | (stretch  | at 71 °C  | at        | at        |
-|                                    | ±1.0 °C)  |           | 82.25 °C  | 5.25 °C   |
+| Worst reading error after trim,    | ±2.0 °C   | +0.48 °C  | +0.58 °C  | +0.54 °C  |
+| 0 to 85 °C                         | (stretch  | at 2.75   | at 32 °C  | at 0.75   |
+|                                    | ±1.0 °C)  | °C        |           | °C        |
 +------------------------------------+-----------+-----------+-----------+-----------+
-| Ones count at 0 °C                 |           | 416       | 414       | 417       |
+| Ones count at 0 °C                 |           | 413       | 412       | 414       |
 +------------------------------------+-----------+-----------+-----------+-----------+
-| Ones count at 85 °C                |           | 538       | 534       | 540       |
+| Ones count at 85 °C                |           | 539       | 536       | 541       |
 +------------------------------------+-----------+-----------+-----------+-----------+
-| Trim slope, one count              |           | 0.699 °C  | 0.707 °C  | 0.691 °C  |
+| Trim slope, one count              |           | 0.677 °C  | 0.684 °C  | 0.670 °C  |
 +------------------------------------+-----------+-----------+-----------+-----------+
 
-On the 5 °C grid of the CI sign-off run of 2026-12-26 the same parameters read +0.48, +0.43 and +0.53 °C, because that grid met the sawtooth of one count at arbitrary phases.
-
-Under mismatch, the 12 fixed-seed samples at tt read 0.56 to 0.73 °C on the 0.25 °C grid (``signoff sim signoff/wastherm.toml trim --corner tt``, worst sample 6, 8.8 minutes on one core), where the CI run read them within 0.65 °C on its 5 °C grid. The reading error is shown in the following figure, for each corner and each of the 12 samples.
+Under mismatch, the 12 fixed-seed samples at tt of the same run read within 0.41 to 0.71 °C (worst sample 11). The reading error is shown in the following figure, for each corner and each of the 12 samples.
 
 .. image:: reading_error.png
 
-The ones count rises by about 1.4 counts per kelvin, as shown in the following figure.
+The ones count rises by about 1.5 counts per kelvin, as shown in the following figure from the same run.
 
 .. image:: ones_count.png
 
-The integrator output of the transistor conversion at tt and 27 °C (convert bench, schematic with extracted core) is shown in the following figure over its first eight cycles. Each step settles within the clk phase that makes it, and the spikes mark the switch edges.
+The integrator output of the transistor conversion at tt and 27 °C in the same run (convert bench, schematic with extracted core) is shown in the following figure over its first eight cycles. Each step settles within the clk phase that makes it, and the spikes mark the switch edges.
 
 .. image:: integrator.png
 
@@ -385,21 +383,21 @@ The trim is therefore needed on every part, since 3σ of the untrimmed reading i
 6.2 Trim coefficients and storage
 ---------------------------------
 
-The typical coefficients come from the trim bench at tt with nominal devices (``signoff sim signoff/wastherm.toml trim --corner tt``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table.
+The typical coefficients come from the trim bench at tt with nominal devices in the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table.
 
 +------------------------------------+------------------+
 | Coefficient                        | tt               |
 +====================================+==================+
-| N10, count at 10 °C                | 430              |
+| N10, count at 10 °C                | 428              |
 +------------------------------------+------------------+
-| N75, count at 75 °C                | 523              |
+| N75, count at 75 °C                | 524              |
 +------------------------------------+------------------+
-| slope = 65 °C / (N75 − N10)        | 0.6989 °C/count  |
+| slope = 65 °C / (N75 − N10)        | 0.6771 °C/count  |
 +------------------------------------+------------------+
-| offset = 10 °C − slope·N10         | −290.54 °C       |
+| offset = 10 °C − slope·N10         | −279.79 °C       |
 +------------------------------------+------------------+
 
-The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lay between 86 and 103 counts over the 200 mismatch samples (the trim slope of 0.631 to 0.756 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
+The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lay between 86 and 103 counts over the 200 mismatch samples of the trim mismatch record, on the circuit of commit 03d0e7f (the trim slope of 0.631 to 0.756 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
 
 6.3 Accuracy of the trim temperatures
 -------------------------------------
@@ -410,7 +408,7 @@ The die temperatures at the two trim points are taken as exactly 10 and 75 °C. 
 
     T(N) − T = −(δ1·(T2 − T) + δ2·(T − T1)) / (T2 − T1)
 
-The error interpolates the two trim-temperature errors with the opposite sign, and is extrapolated beyond them. An error common to both points (δ1 = δ2 = δ) shifts every reading by −δ. Errors of opposite sign tilt the line, and give their largest effect at the ends of the range, 1.31·δ at 0 °C and at 85 °C, since (75 + 10)/65 = 1.31. A trim-temperature uncertainty of ±δ thus adds up to ±1.31·δ to the reading. The worst trimmed error of the model with nominal devices is 0.60 °C (ff_hot, Section 4.3), which leaves ±1.07 °C of trim-temperature uncertainty within the ±2.0 °C limit and ±0.31 °C within the ±1.0 °C stretch. The worst of the 200 mismatch samples read 0.83 °C, which leaves ±0.89 °C and ±0.13 °C. That record reads on a 5 °C grid, which the 0.25 °C grid of the trim bench can only raise, so the mismatch bounds are upper bounds until the record is made again.
+The error interpolates the two trim-temperature errors with the opposite sign, and is extrapolated beyond them. An error common to both points (δ1 = δ2 = δ) shifts every reading by −δ. Errors of opposite sign tilt the line, and give their largest effect at the ends of the range, 1.31·δ at 0 °C and at 85 °C, since (75 + 10)/65 = 1.31. A trim-temperature uncertainty of ±δ thus adds up to ±1.31·δ to the reading. The worst trimmed error of the model with nominal devices is 0.58 °C (ss_cold, Section 4.3), which leaves ±1.08 °C of trim-temperature uncertainty within the ±2.0 °C limit and ±0.32 °C within the ±1.0 °C stretch. The worst of the 12 mismatch samples of the same run read 0.71 °C, which leaves ±0.98 °C and ±0.22 °C.
 
 6.4 Software interface
 ----------------------

@@ -84,7 +84,7 @@ The controller's own testbenches run alone with `make logic`, in about a second.
 
 `make plots` draws the reading error, the ones count and the integrator output of a sign-off run into doc/, from the folder in PLOTS_FROM (build/signoff/wastherm/spec by default, which leaves out the runs of the planted faults).
 
-Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the core's GDS. `make convert` takes about 17 minutes on one core, most of it in the 128-cycle transient on the extracted core. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On clean clones, CI took 35 minutes on 8 cores (2026-12-25, before the trim bench), and with the trim bench 37 minutes on 6 cores and 92 minutes held to 2 cores with taskset (2026-12-26). The two runs of 2026-12-26 ran at once on one machine, so both times are upper bounds. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
+Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the core's GDS. `make convert` takes about 20 minutes on one core, most of it in the 128-cycle transient on the extracted core. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On a clean clone with an empty HOME, `.ci/run` took 55 minutes on 8 cores on 2026-12-26 and ended SIGNOFF PASS for both configurations, with a 200-sample mismatch sweep running on three of the cores for its first 20 minutes, so the time is an upper bound. Earlier clean-clone runs took 35 to 37 minutes on 8 and 6 cores and 92 minutes held to 2 cores, with one conversion fewer and lighter front-end benches. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
 
 ## 4. Results
 
