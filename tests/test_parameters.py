@@ -5,7 +5,8 @@
 import pytest
 
 from wastherm.core_fit import CoreFit
-from wastherm.parameters import SWEEP, BlockRuns, capacitor_ratios, point_rows, sweep_fault, sweep_rows
+from wastherm.parameters import (SWEEP, BlockRuns, capacitor_ratios, cycle_leak, lowest_gain, point_rows, sweep_fault,
+                                 sweep_rows)
 from wastherm.waveform import MeasurementError
 
 CORE = CoreFit(vg0=0.979, vbe_tr=0.6236, eta=4.26, m=1.0, r=1.057, tr=27.0, vbe_residual=0.0, dvbe_residual=0.0)
@@ -110,3 +111,48 @@ def test_dead_point_in_the_sweep_is_found():
     rows = list(points())
     rows[12] = (rows[12][0], 0.186, 0.041, 0.006)
     assert "bends" in sweep_fault(tuple(rows), 27.0, CORE.vbe(27.0), CORE.dvbe(27.0))
+
+
+# -----------------------------------------------------------------------------
+# OTA gain over the swing and leakage into the summing node
+# -----------------------------------------------------------------------------
+
+SWING = """swing 0.080405 0.360072 5446.5 0.620288
+swing 0.037072 0.403397 5895.36 0.620288
+swing -0.006262 0.446724 6403.39 0.620288
+"""
+
+
+@pytest.mark.parametrize("text", [SWING, "\n".join(reversed(SWING.splitlines()))])
+def test_lowest_gain_of_the_swing_either_order(text):
+    assert lowest_gain(text, 0.6203, 3) == (5446.5, 0.360072)
+
+
+def test_swing_with_a_dead_core_is_refused():
+    with pytest.raises(MeasurementError, match="VBE"):
+        lowest_gain(SWING.replace("0.620288\nswing -0.006262", "0.31\nswing -0.006262"), 0.6203, 3)
+
+
+def test_swing_that_is_short_or_garbled_is_refused():
+    with pytest.raises(MeasurementError, match="3 asked"):
+        lowest_gain(SWING.splitlines()[0], 0.6203, 3)
+    with pytest.raises(MeasurementError, match="unreadable"):
+        lowest_gain(SWING.replace("5895.36", "gain"), 0.6203, 3)
+
+
+def test_cycle_leak_is_the_mean_of_both_phases():
+    # phase 1 for half the cycle, the mean of the two transfers for the other half
+    text = ("phase1_pa           =  1.000000e+00 from= 2.8e-04 to= 3.0e-04\n"
+            "dvbe_pa             =  3.000000e+00 from= 5.8e-04 to= 6.0e-04\n"
+            "vbe_pa              =  5.000000e+00 from= 8.8e-04 to= 9.0e-04\n"
+            "cu_ff = 24.64\n")
+    leak, cu = cycle_leak(text)
+    assert leak == pytest.approx(2.5e-12)
+    assert cu == pytest.approx(24.64e-15)
+
+
+def test_cycle_leak_without_a_phase_or_a_capacitance_is_refused():
+    with pytest.raises(MeasurementError, match="vbe_pa"):
+        cycle_leak("phase1_pa = 1\ndvbe_pa = 3\ncu_ff = 24.64\n")
+    with pytest.raises(MeasurementError, match="C_u"):
+        cycle_leak("phase1_pa = 1\ndvbe_pa = 3\nvbe_pa = 5\ncu_ff = 0\n")

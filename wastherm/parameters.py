@@ -274,18 +274,22 @@ end
 .endc
 """
     log = simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
+    return lowest_gain(log, voltages["v(vbe)"], points)
+
+
+def lowest_gain(text, vbe, points):
+    """(gain, output) of the swing line with the lowest gain, each checked to hold the live core's VBE."""
     found = []
-    for line in log.splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[:1] != ["swing"]:
             continue
         try:
-            level, out, gain, vbe = (float(word) for word in words[1:5])
+            _, out, gain, core = (float(word) for word in words[1:5])
         except ValueError:
             raise MeasurementError(f"unreadable swing line '{line}'") from None
-        if abs(vbe - voltages["v(vbe)"]) > POWERED_MATCH[0]:
-            raise MeasurementError(f"at {out:.4f} V out the core's VBE is {vbe:.6g} V, "
-                                   f"the powered-up state {voltages['v(vbe)']:.6g} V")
+        if abs(core - vbe) > POWERED_MATCH[0]:
+            raise MeasurementError(f"at {out:.4f} V out the core's VBE is {core:.6g} V, the powered-up state {vbe:.6g} V")
         found.append((finite(gain, "the OTA's gain"), out))
     if len(found) != points:
         raise MeasurementError(f"the swing run gave {len(found)} points, {points} asked")
@@ -300,11 +304,16 @@ def summing_leak(corner):
     """
     lines = LEAK_BENCH.read_text().splitlines()[1:]
     log = simulate(corner, "summing_leak", "\n".join(line for line in lines if line.strip().lower() != ".end"))
-    found = parse_values(log, ["phase1_pa", "dvbe_pa", "vbe_pa", "cu_ff"], "the leakage run")
-    if found["cu_ff"] <= 0:
+    return cycle_leak(log)
+
+
+def cycle_leak(text):
+    """Mean current into the summing node over a cycle, in amperes, and C_u in farads, from the leakage log."""
+    found = parse_values(text, ["phase1_pa", "dvbe_pa", "vbe_pa", "cu_ff"], "the leakage run")
+    if not found["cu_ff"] > 0:
         raise MeasurementError(f"the leakage run gives C_u = {found['cu_ff']:g} fF")
     leak = (found["phase1_pa"] + (found["dvbe_pa"] + found["vbe_pa"]) / 2) / 2
-    return leak * 1e-12, found["cu_ff"] * 1e-15
+    return finite(leak, "the leakage") * 1e-12, found["cu_ff"] * 1e-15
 
 
 def block_runs(corner):
