@@ -163,11 +163,10 @@ The findings, their severity, fix and coverage are listed in the following table
 | R23 | The untrimmed spread, the trim coefficients, | minor    | The trim refuses a count outside 0 to full   | tests/test_trim.py (counts outside the       |
 |     | their storage and the needed accuracy of the |          | scale (1024 for ones counts) and a trim      | range, equal and falling trim counts); trim  |
 |     | trim temperatures were given nowhere, and    |          | whose counts are equal or fall. The          | mismatch record                              |
-|     | the trim read a count of 5000 as 3204 °C     |          | datasheet gives the untrimmed 3σ (59.4 and   |                                              |
-|     | without an error                             |          | 49.6 counts, 41.5 and 34.6 °C at 0 and 85    |                                              |
-|     |                                              |          | °C), typical coefficients, 18 bits of        |                                              |
-|     |                                              |          | storage as two counts, and the reading error |                                              |
-|     |                                              |          | of 1.31·δ for a trim-temperature error of δ  |                                              |
+|     | the trim read a count of 5000 as 3204 °C     |          | datasheet, Section 6, gives the untrimmed    |                                              |
+|     | without an error                             |          | 3σ, typical coefficients, the storage that   |                                              |
+|     |                                              |          | they need, and the reading error that an     |                                              |
+|     |                                              |          | error of the trim temperatures causes        |                                              |
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 | R24 | The noise estimate left out the OTA, whose   | minor    | The noise bench reads the OTA's noise at the | make noise (noise record)                    |
 |     | noise enters each transfer as V_os does,     |          | summing node against vcm, in unity feedback  |                                              |
@@ -197,6 +196,7 @@ The findings, their severity, fix and coverage are listed in the following table
 |     | was 0.8 °C in one document and 0.7 °C in     |          | datasheet for every figure                   |                                              |
 |     | another; the README repeated the datasheet's |          |                                              |                                              |
 |     | tables                                       |          |                                              |                                              |
++-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 +-----+----------------------------------------------+----------+----------------------------------------------+----------------------------------------------+
 
 2. Review of the first landing
