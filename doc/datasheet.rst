@@ -293,7 +293,7 @@ The integrator output of the transistor conversion at tt and 27 °C in the same 
 4.4 Mismatch
 ------------
 
-The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Two samples of the OTA offset bench and one of the comparator offset bench stalled the solver where the core snaps on and have no value, so those rows hold 198 and 199 samples. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record ran on the circuit of commit 03d0e7f, before the core was redrawn and before the front end, vcm generator and strobe of findings R18 and R20 were changed, and on the 5 °C grid. The 12 samples of each mismatch row run on the present circuit in every sign-off.
+The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Two samples of the OTA offset bench and one of the comparator offset bench stalled the solver where the core snaps on and have no value, so those rows hold 198 and 199 samples. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid, and one of its samples (172) has no value.
 
 +------------------------------------+----------------------+----------+----------+
 | Figure                             | Range                | Sigma    | Limit    |
@@ -308,10 +308,10 @@ The spread under device mismatch is given in the following table, from 200 fixed
 +------------------------------------+----------------------+----------+----------+
 | Start-up after a 10 µs supply ramp | 15.64 to 16.71 µs    | 0.20 µs  | ≤ 200 µs |
 +------------------------------------+----------------------+----------+----------+
-| Worst reading error after trim,    | 0 to 0.83 °C         | 0.16 °C  | ±2.0 °C  |
+| Worst reading error after trim,    | 0.37 to 0.94 °C      | 0.10 °C  | ±2.0 °C  |
 | 0 to 85 °C                         |                      |          |          |
 +------------------------------------+----------------------+----------+----------+
-| Trim slope, one count              | 0.631 to 0.756 °C    | 0.024 °C |          |
+| Trim slope, one count              | 0.619 to 0.747 °C    | 0.026 °C |          |
 +------------------------------------+----------------------+----------+----------+
 
 5. Resolution
@@ -368,14 +368,14 @@ The counts at the trim points and the counts read later must be of the same kind
 6.1 Untrimmed spread
 --------------------
 
-Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch``, model with parameters from the extracted core and the schematics of the other blocks, on the circuit of commit 03d0e7f, Section 4.4). The reading spread is the count spread times the typical slope of 0.699 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 12.7 % over the same samples).
+Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch``, model with parameters from the extracted core and the schematics of the other blocks, Section 4.4). The reading spread is the count spread times the typical slope of 0.677 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 11.9 % over the same samples).
 
 +------------------------------------+------------------+----------------+----------------------+
 | Figure                             | Range            | 3σ             | 3σ as reading        |
 +====================================+==================+================+======================+
-| Ones count at 0 °C                 | 370 to 454       | 59.4 counts    | 41.5 °C              |
+| Ones count at 0 °C                 | 336 to 475       | 63.4 counts    | 42.9 °C              |
 +------------------------------------+------------------+----------------+----------------------+
-| Ones count at 85 °C                | 500 to 571       | 49.6 counts    | 34.6 °C              |
+| Ones count at 85 °C                | 473 to 589       | 51.1 counts    | 34.6 °C              |
 +------------------------------------+------------------+----------------+----------------------+
 
 The trim is therefore needed on every part, since 3σ of the untrimmed reading is about 20 times the ±2.0 °C limit.
@@ -397,7 +397,7 @@ The typical coefficients come from the trim bench at tt with nominal devices in 
 | offset = 10 °C − slope·N10         | −279.79 °C       |
 +------------------------------------+------------------+
 
-The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lay between 86 and 103 counts over the 200 mismatch samples of the trim mismatch record, on the circuit of commit 03d0e7f (the trim slope of 0.631 to 0.756 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
+The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lies between 87 and 105 counts over the 199 samples of the trim mismatch record that have a value (the trim slope of 0.619 to 0.747 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
 
 6.3 Accuracy of the trim temperatures
 -------------------------------------
@@ -479,5 +479,5 @@ The limitations of the present design and its verification are the following:
 - Each mismatch sample of the trim bench is drawn in the bench's own runs with the sample's seed, so its core and offsets have the spread of the other mismatch benches but are not the same draws.
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
-- The 200-sample trim mismatch record ran on the circuit before findings R17 to R26 were repaired, and three samples of the 200-sample mismatch record have no value (Section 4.4).
+- Three samples of the 200-sample mismatch record and one of the trim mismatch record have no value (Section 4.4).
 - The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.

@@ -66,7 +66,7 @@ The documents are listed in the following table.
 | records/crossings.txt | each block's shortest bench at the crossings of process, passives, supply and temperature (`make crossings`) |
 | records/supply_ramps.txt | core start-up after supply ramps of 1 µs to 1 ms at tt, ss_cold and ff_hot (`make supply_ramps`) |
 | records/mismatch.txt | 200 fixed-seed mismatch samples of the start-up, the offsets, VBE and ΔVBE (`make mismatch`) |
-| records/trim_mismatch.txt | trimmed reading of the model over 200 fixed-seed mismatch samples (`make trim_mismatch`); not rerun since those changes, so it holds the circuit and the 5 °C grid of commit 03d0e7f |
+| records/trim_mismatch.txt | trimmed reading of the model over 200 fixed-seed mismatch samples (`make trim_mismatch`) |
 | records/noise.txt | noise estimate of VBE, ΔVBE and the sampled front end at tt, from .noise (`make noise`) |
 
 ## 3. Building and testing
