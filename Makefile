@@ -52,16 +52,16 @@ $(MODEL): model/wastherm_model_run.sv model/wastherm_model.sv $(RTL)
 	$(IVERILOG) -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------
-# Layout of the PTAT core
+# Layouts of the drawn blocks
 # ------------------------------------------------------------------------------
 
 KLAYOUT_ENV   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-gds: build/gds/ptat_core.gds
+gds: build/gds/ptat_core.gds build/gds/sc_frontend.gds
 
-build/gds/ptat_core.gds: layout/ptat_core.py
+build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT_ENV) klayout -zz -r layout/ptat_core.py
+	$(KLAYOUT_ENV) klayout -zz -r $<
 
 layout-plot: build/gds/ptat_core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py
