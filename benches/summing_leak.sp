@@ -93,10 +93,6 @@ if vbe_junction_pa > junction_pa
   let junction_pa = vbe_junction_pa
 end
 echo "junction_pa = $&junction_pa"
-
-* Capacitance of C_u at this corner
-let cu_ff = @c.xfront.xcv1.c1[capacitance] * 1e15
-echo "cu_ff = $&cu_ff"
 .endc
 
 .end

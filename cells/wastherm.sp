@@ -46,24 +46,17 @@ XDRST vddd vssa rst_logic rst_drive logic_driver
 * Wire loads
 * Estimated for a floorplan of about 150 um by 150 um at 0.1 fF/um: analog
 * nets that cross it 5 fF, phase nets 3 fF, nets between neighbours 2 fF.
+* The summing node, vcm and the phase lines carry the extracted wiring of
+* the drawn front end instead, and their runs to the clock generator, the
+* OTA and the comparator are left out until the macro is assembled.
 XW1  vbe    vssa cparasitic c=5f
 XW2  dvbe   vssa cparasitic c=5f
 XW3  vbp    vssa cparasitic c=5f
 XW4  vcp    vssa cparasitic c=5f
 XW5  ibias  vssa cparasitic c=5f
-XW6  vcm    vssa cparasitic c=5f
-XW7  inn    vssa cparasitic c=2f
 XW8  out    vssa cparasitic c=5f
 XW9  strobe vssa cparasitic c=3f
 XW10 q      vssa cparasitic c=2f
-XW11 s1     vssa cparasitic c=3f
-XW13 s1d    vssa cparasitic c=3f
-XW14 s1d_b  vssa cparasitic c=3f
-XW15 s2a    vssa cparasitic c=3f
-XW17 s2v    vssa cparasitic c=3f
-XW19 s2d    vssa cparasitic c=3f
-XW20 s2d_b  vssa cparasitic c=3f
-XW21 rs     vssa cparasitic c=3f
 XW23 sel_drive vssa cparasitic c=3f
 XW24 rst_drive vssa cparasitic c=3f
 XW25 clk    vssa cparasitic c=5f

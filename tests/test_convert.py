@@ -7,31 +7,9 @@ from pathlib import Path
 import pytest
 
 from wastherm.convert import clock_edges
-from wastherm.parameters import capacitor_ratios
 from wastherm.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
-
-
-def test_capacitor_groups():
-    alpha, cint_ratio = capacitor_ratios(CASES / "frontend_caps.sp")
-    assert alpha == pytest.approx(3.0)
-    assert cint_ratio == pytest.approx(6.0)
-
-
-def test_netlist_without_front_end_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt ota vdda vssa\n.ends ota\n")
-    with pytest.raises(MeasurementError, match="sc_frontend"):
-        capacitor_ratios(path)
-
-
-def test_front_end_without_integrating_capacitor_fails(tmp_path):
-    text = (CASES / "frontend_caps.sp").read_text().replace("inn out cap_cmim", "inn x cap_cmim").replace("out inn cap_cmim", "x inn cap_cmim")
-    path = tmp_path / "cells.spice"
-    path.write_text(text)
-    with pytest.raises(MeasurementError, match="inn and out"):
-        capacitor_ratios(path)
 
 
 def test_clock_edges_rise_at_half_period_and_every_period():

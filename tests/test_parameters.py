@@ -5,8 +5,8 @@
 import pytest
 
 from wastherm.core_fit import CoreFit
-from wastherm.parameters import (SWEEP, BlockRuns, capacitor_ratios, cycle_leak, lowest_gain, point_rows, sweep_fault,
-                                 sweep_rows)
+from wastherm.parameters import (SWEEP, BlockRuns, cycle_leak, lowest_gain, point_rows, sweep_fault,
+                                 sweep_rows, transfer_values)
 from wastherm.waveform import MeasurementError
 
 CORE = CoreFit(vg0=0.979, vbe_tr=0.6236, eta=4.26, m=1.0, r=1.057, tr=27.0, vbe_residual=0.0, dvbe_residual=0.0)
@@ -71,12 +71,23 @@ def test_offset_outside_the_sweep_fails():
         runs.offset(90.0)
 
 
-def test_capacitor_with_a_multiplier_is_refused(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt sc_frontend vdda vssa inn out\nXCA1 topa bota cap_cmim w=4u l=4u m=9\n"
-                    "XCV1 topv botv cap_cmim w=4u l=4u\nXCI1 inn out cap_cmim w=4u l=4u\n.ends\n")
-    with pytest.raises(MeasurementError, match="multiplier"):
-        capacitor_ratios(path)
+TRANSFER = "q1 = 12.602\nalpha = 8.9984\ncint_ratio = 9.999\ncu_ff = 22.247\n"
+
+
+def test_charge_transfer_values_are_read():
+    alpha, cint_ratio, cu = transfer_values(TRANSFER)
+    assert alpha == pytest.approx(8.9984)
+    assert cint_ratio == pytest.approx(9.999)
+    assert cu == pytest.approx(22.247e-15)
+
+
+def test_charge_transfer_without_a_value_or_with_none_transferred_is_refused():
+    with pytest.raises(MeasurementError, match="cint_ratio"):
+        transfer_values(TRANSFER.replace("cint_ratio", "ratio"))
+    with pytest.raises(MeasurementError, match="cu_ff"):
+        transfer_values(TRANSFER.replace("22.247", "0"))
+    with pytest.raises(MeasurementError, match="alpha"):
+        transfer_values(TRANSFER.replace("8.9984", "nan"))
 
 
 def point_text(rows):
@@ -144,15 +155,11 @@ def test_cycle_leak_is_the_mean_of_both_phases():
     # phase 1 for half the cycle, the mean of the two transfers for the other half
     text = ("phase1_pa           =  1.000000e+00 from= 2.8e-04 to= 3.0e-04\n"
             "dvbe_pa             =  3.000000e+00 from= 5.8e-04 to= 6.0e-04\n"
-            "vbe_pa              =  5.000000e+00 from= 8.8e-04 to= 9.0e-04\n"
-            "cu_ff = 24.64\n")
-    leak, cu = cycle_leak(text)
-    assert leak == pytest.approx(2.5e-12)
-    assert cu == pytest.approx(24.64e-15)
+            "vbe_pa              =  5.000000e+00 from= 8.8e-04 to= 9.0e-04\n")
+    assert cycle_leak(text) == pytest.approx(2.5e-12)
+    assert cycle_leak(text.replace("1.000000e+00", "5.000000e+00")) == pytest.approx(4.5e-12)
 
 
-def test_cycle_leak_without_a_phase_or_a_capacitance_is_refused():
+def test_cycle_leak_without_a_phase_is_refused():
     with pytest.raises(MeasurementError, match="vbe_pa"):
-        cycle_leak("phase1_pa = 1\ndvbe_pa = 3\ncu_ff = 24.64\n")
-    with pytest.raises(MeasurementError, match="C_u"):
-        cycle_leak("phase1_pa = 1\ndvbe_pa = 3\nvbe_pa = 5\ncu_ff = 0\n")
+        cycle_leak("phase1_pa = 1\ndvbe_pa = 3\n")

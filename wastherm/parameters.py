@@ -2,7 +2,6 @@
 # parameters.py  Model parameters from block runs at one corner
 # =============================================================================
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,11 +10,13 @@ from .core_fit import fit_core
 from .model import ModelParameters
 from .powered import bench_body
 from .powerup import nodesets, power_up_body, powered_state, run_powered, simulate
+from .probes import for_netlist
 from .waveform import MeasurementError, finite, finite_rows, parse_values, read_wrdata
 
 SWEEP = [float(temperature) for temperature in range(0, 90, 5)]
 COMPARATOR_BENCH = Path("benches/comparator_offset.sp")
 LEAK_BENCH = Path("benches/summing_leak.sp")
+TRANSFER_BENCH = Path("benches/charge_transfer.sp")
 COMPARATOR_RETRY = 1e-17
 
 # Core, sampling front end and OTA in unity feedback
@@ -91,7 +92,8 @@ class BlockRuns:
     attached, V_os as the OTA's output less vcm in unity feedback. gain is
     the OTA's open-loop gain at the corner's temperature, vc the
     comparator's offset there. leak is the mean current into the summing
-    node over a cycle there, in amperes, and cu the capacitance of C_u.
+    node over a cycle there, in amperes. alpha, cint_ratio and cu, the
+    capacitance of C_u, are the charges that the front end transfers.
     """
 
     points: tuple
@@ -123,49 +125,24 @@ class BlockRuns:
 # Capacitors
 # -----------------------------------------------------------------------------
 
-def capacitor_ratios(netlist):
-    """alpha and C_int / C_u from the front end's cap_cmim units.
-
-    The units are grouped by the two nets they join. C_int is the group
-    across inn and out, and the two sampling groups are the others, which
-    reach no port but through switches. Units of one size are assumed, so
-    the ratio of summed areas is the ratio of capacitances.
-    """
-    text = Path(netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+sc_frontend\b(.*?)^\.ends", text)
-    if not body:
-        raise MeasurementError(f"{netlist} has no subcircuit sc_frontend")
-    ports = body[1].split("\n", 1)[0].lower().split()
-    groups = {}
-    for line in body[1].replace("\n+", " ").split("\n"):
-        words = line.lower().split()
-        if len(words) < 4 or not words[0].startswith("x") or "cap_cmim" not in words:
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        if "m" in values:
-            raise MeasurementError(f"cap_cmim line with a multiplier, which ngspice can drop: {line.strip()}")
-        try:
-            area = _number(values["w"]) * _number(values["l"])
-        except (KeyError, ValueError):
-            raise MeasurementError(f"cap_cmim line without a readable w and l: {line.strip()}") from None
-        key = frozenset(words[1:3])
-        groups[key] = groups.get(key, 0.0) + area
-    integrating = groups.pop(frozenset({"inn", "out"}), None)
-    if integrating is None:
-        raise MeasurementError("no cap_cmim joins inn and out in sc_frontend")
-    sampling = sorted(area for nets, area in groups.items() if not nets & set(ports))
-    if len(sampling) != 2:
-        raise MeasurementError(f"expected two sampling capacitor groups in sc_frontend, found {len(sampling)}")
-    unit, alpha_unit = sampling
-    return alpha_unit / unit, integrating / unit
+def charge_transfer(corner):
+    """alpha, C_int / C_u and C_u in farads, from the charge-transfer bench of the front end alone."""
+    return transfer_values(simulate(corner, "charge_transfer", deck_lines(TRANSFER_BENCH)))
 
 
-def _number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", word.strip("'{}"))
-    if not match:
-        raise ValueError(word)
-    return float(match[1]) * scale.get(match[2], 1.0)
+def transfer_values(text):
+    """alpha, C_int / C_u and C_u in farads, from the charge-transfer log."""
+    found = parse_values(text, ["alpha", "cint_ratio", "cu_ff"], "the charge-transfer run")
+    for name, value in found.items():
+        if not finite(value, name) > 0:
+            raise MeasurementError(f"the charge-transfer run gives {name} = {value:g}")
+    return found["alpha"], found["cint_ratio"], found["cu_ff"] * 1e-15
+
+
+def deck_lines(path):
+    """A whole deck without its title line and its .end, for simulate."""
+    lines = path.read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
 # -----------------------------------------------------------------------------
@@ -297,23 +274,20 @@ def lowest_gain(text, vbe, points):
 
 
 def summing_leak(corner):
-    """Mean current into the summing node over a cycle, and C_u, from the leakage bench.
+    """Mean current into the summing node over a cycle, from the leakage bench.
 
     Phase 1 and phase 2 last half a cycle each. The two transfers of phase 2
     leak alike within a few percent, so their mean stands for both.
     """
-    lines = LEAK_BENCH.read_text().splitlines()[1:]
-    log = simulate(corner, "summing_leak", "\n".join(line for line in lines if line.strip().lower() != ".end"))
-    return cycle_leak(log)
+    body = for_netlist(deck_lines(LEAK_BENCH), corner.netlist.read_text(), ["sc_frontend"])
+    return cycle_leak(simulate(corner, "summing_leak", body))
 
 
 def cycle_leak(text):
-    """Mean current into the summing node over a cycle, in amperes, and C_u in farads, from the leakage log."""
-    found = parse_values(text, ["phase1_pa", "dvbe_pa", "vbe_pa", "cu_ff"], "the leakage run")
-    if not found["cu_ff"] > 0:
-        raise MeasurementError(f"the leakage run gives C_u = {found['cu_ff']:g} fF")
+    """Mean current into the summing node over a cycle, in amperes, from the leakage log."""
+    found = parse_values(text, ["phase1_pa", "dvbe_pa", "vbe_pa"], "the leakage run")
     leak = (found["phase1_pa"] + (found["dvbe_pa"] + found["vbe_pa"]) / 2) / 2
-    return finite(leak, "the leakage") * 1e-12, found["cu_ff"] * 1e-15
+    return finite(leak, "the leakage") * 1e-12
 
 
 def block_runs(corner):
@@ -336,6 +310,6 @@ def block_runs(corner):
         rows = point_rows(simulate(corner, "blocks_power_up", power_up_body(BLOCKS) + POWER_UP_EACH))
         if again := sweep_fault(rows, corner.temp, voltages["v(vbe)"], voltages["v(dvbe)"]):
             raise MeasurementError(f"the power-up runs are not the live core either: {again}")
-    alpha, cint_ratio = capacitor_ratios(corner.netlist)
-    leak, cu = summing_leak(corner)
+    alpha, cint_ratio, cu = charge_transfer(corner)
+    leak = summing_leak(corner)
     return BlockRuns(rows, gain, alpha, cint_ratio, comparator_offset(corner), leak, cu), voltages

@@ -7,9 +7,8 @@ import sys
 from pathlib import Path
 
 from .powerup import Corner, run_powered
-from .waveform import MeasurementError, report
-
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+from .probes import for_netlist
+from .waveform import MeasurementError, figures, report
 
 
 def bench_body(text):
@@ -36,21 +35,18 @@ def control_section(text):
     return found[0]
 
 
-def figures(log_text):
-    found = [(name.lower(), float(value)) for name, value in _FIGURE.findall(log_text)]
-    if not found:
-        raise MeasurementError("the bench printed no figures")
-    return found
-
-
 def run(arguments):
-    if len(arguments) != 1:
-        raise MeasurementError("usage: python -m wastherm.powered DECK")
+    """Run a deck from the powered-up state, with its probes into the named cells taken to the netlist."""
+    if not arguments:
+        raise MeasurementError("usage: python -m wastherm.powered DECK [CELL ...]")
     deck = Path(arguments[0])
     if not deck.is_file():
         raise MeasurementError(f"{deck}: no such deck")
+    corner = Corner()
     text = deck.read_text()
-    _, log = run_powered(Corner(), deck.stem, bench_body(text), control_section(text))
+    if arguments[1:]:
+        text = for_netlist(text, corner.netlist.read_text(), arguments[1:])
+    _, log = run_powered(corner, deck.stem, bench_body(text), control_section(text))
     return figures(log)
 
 

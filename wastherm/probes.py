@@ -12,9 +12,8 @@ import re
 import sys
 from pathlib import Path
 
-from .powered import figures
 from .powerup import Corner, simulate
-from .waveform import MeasurementError, report
+from .waveform import MeasurementError, figures, report
 
 _PROBE = re.compile(r"@(\w)\.(x\w+)\.(x\w+)\.", re.I)
 
@@ -109,6 +108,11 @@ def translate(deck, maps):
     return _PROBE.sub(swap, deck)
 
 
+def for_netlist(deck, netlist, cells):
+    """The deck with the probes into the named cells taken to the netlist's devices."""
+    return translate(deck, {cell: device_map(Path(f"cells/{cell}.sp").read_text(), netlist, cell) for cell in cells})
+
+
 def run(arguments):
     """Run a deck, with its probes taken to the netlist, as run.sp in the run folder."""
     if len(arguments) < 2:
@@ -117,11 +121,9 @@ def run(arguments):
     if not deck.is_file():
         raise MeasurementError(f"{deck}: no such deck")
     corner = Corner()
-    netlist = corner.netlist.read_text()
-    maps = {cell: device_map(Path(f"cells/{cell}.sp").read_text(), netlist, cell) for cell in arguments[1:]}
     lines = deck.read_text().splitlines()[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")
-    return figures(simulate(corner, "run", translate(body, maps)))
+    return figures(simulate(corner, "run", for_netlist(body, corner.netlist.read_text(), arguments[1:])))
 
 
 def main(arguments=sys.argv[1:]):

@@ -74,6 +74,15 @@ def read_wrdata(path, names):
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def figures(log_text):
+    """Every 'name = number' line of a log, in order."""
+    found = [(name.lower(), float(value)) for name, value in _FIGURE.findall(log_text)]
+    if not found:
+        raise MeasurementError("the bench printed no figures")
+    return found
 
 
 def read_values(path, names):
