@@ -98,13 +98,17 @@ CROSSINGS = {
 # Units on a square pitch, a ring of dummies around the 7 x 3 array (top
 # row first). V sits in the centre, the centroid of the nine A units on it
 # and that of the ten I units within 0.1 pitch of it.
+# The pitch leaves 3.8 um between Metal5 plates. At 2.8 um the fringe from
+# the top plates to the bottom plates of the next group reached 0.22 fF,
+# which the vssa Metal5 between them does not take.
 UNIT = 4.0
-PITCH = 8.0
+PITCH = 9.0
 ARRAY_PATTERN = [
     "I I D A A A I",
     "I A A V A I I",
     "I A I A A I I",
 ]
+# room west of the ring for the TopMetal2 descents
 ARRAY_X0 = 52.2
 ARRAY_Y0 = 2.0
 
@@ -129,7 +133,7 @@ DESCENT_X = {"topa": 49.5, "topv": 45.5, "vssa_inner": 41.5, "inn": 37.5, "vssa_
 
 
 def unit_origin(column, row):
-    """MIM lower left of a ring position; column 0 and row 0 are dummies."""
+    """MIM lower left of a ring position, dummies in columns 0 and 8, rows 0 and 4."""
     return ARRAY_X0 + column * PITCH, ARRAY_Y0 + row * PITCH
 
 
@@ -232,7 +236,8 @@ def draw_array():
     hwire("Metal3", SWITCH_EAST, x + 0.15, CROSSINGS["vssa"])
     via(x, CROSSINGS["vssa"], "Metal3", "Metal5")
 
-    # top plates up to TopMetal2, the same via at every unit's centre
+    # top plates up to TopMetal2, the same via at every unit's centre but
+    # the one under the topv line
     for column in range(1, 8):
         for row in (1, 2, 3):
             if (column, row) == (4, 3):
