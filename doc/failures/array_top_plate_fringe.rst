@@ -1,6 +1,6 @@
-============================================
+=============================================
 Top plates coupled to the next group's plates
-============================================
+=============================================
 
 1. Failure
 ==========
