@@ -63,7 +63,7 @@ build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT_ENV) klayout -zz -r $<
 
-layout-plot: build/gds/ptat_core.gds
+layout-plot: gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
