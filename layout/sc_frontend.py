@@ -103,8 +103,359 @@ def draw_array():
 # Switches, reset and vcm
 # ------------------------------------------------------------------------------
 
+# Clocks enter from the south edge on Metal4 and run east on a band of
+# Metal3 lines, from which every gate takes its own Metal4 spine.
+BAND = {
+    "s1d":     13.4,
+    "s1d_b":   14.0,
+    "s2d":     14.6,
+    "s2d_b":   15.2,
+    "s1":      15.8,
+    "rs_late": 16.4,
+    "rs":      17.0,
+    "s2a":     17.6,
+    "s2v":     18.2,
+}
+CLOCK_PORTS_X = {"s1d": 11.6, "s1d_b": 12.2, "s2d": 12.8, "s2d_b": 13.4,
+                 "s1": 14.0, "s2a": 14.6, "s2v": 15.2, "rs": 15.8}
+
+SOUTH_TIE_Y = 0.2
+NORTH_TIE_Y = 34.7
+NORTH_EDGE = 35.6
+VSSA_SPINE_X = 11.0
+VDDA_BUS_Y = 11.2
+VBP_Y = 9.2
+
+# vcm generator
+LONG_X = 1.2
+LONG_PITCH = 1.35
+LONG_Y = 1.6
+DIODE_X = 8.8
+DIODE_PITCH = 1.5
+DIODE_Y = 20.2
+SOURCE_X = 8.6
+SOURCE_PITCH = 1.95
+SOURCE_Y = 10.0
+VCM_RISER_X = 8.3
+VCM_STUB_X = 16.6
+VCM_BUS_Y = 21.5
+DECAP_X = 1.2
+DECAP_Y = 20.6
+
+# switch rows and groups
+PLATE_ROWS = {"bota": 7.0, "botv": 10.0}
+PLATE_X = {"D1P": 21.6, "D2P": 23.3, "D2N": 25.4, "D1N": 27.0}
+GROUP_X = {"topa": 24.5, "topv": 28.5}
+GROUP_Y = 23.15
+RESET_X = 19.4
+DUMMY_X = 21.4
+INVERTER_X = 10.0
+OUT_X = 17.6
+SHIELD_EAST = 30.9
+JOG_X = 30.4
+
+
+def terminal(x, y, top_level):
+    """Via from a device terminal, with Metal1 enough for the minimum area."""
+    box(METAL1, x - 0.145, y - 0.17, x + 0.145, y + 0.17)
+    via(x, y, "Metal1", top_level)
+
+
+def spine_via(x, y):
+    via(x, y, "Metal1", "Metal4")
+
+
+def gate_bar(x, y, stem_x1, stem_x2, poly_bottom, cont_x, bar_x1, bar_x2, depth=0.8):
+    """Poly stem from a gate down to a bar below its device, contacted at cont_x."""
+    cy = y - depth
+    box(GATPOLY, x + stem_x1, y + poly_bottom, x + stem_x2, cy + 0.2)
+    box(GATPOLY, x + bar_x1, cy - 0.22, x + bar_x2, cy + 0.22)
+    box(CONT, x + cont_x - 0.08, cy - 0.08, x + cont_x + 0.08, cy + 0.08)
+    box(METAL1, x + cont_x - 0.16, cy - 0.16, x + cont_x + 0.16, cy + 0.16)
+    return x + cont_x, cy
+
+
+def narrow_switch(x, y, cont_x, bar_x1, bar_x2, depth=0.8):
+    """NMOS 0.15/0.13 with its gate contact on a bar below."""
+    device("nmos", x, y, w="0.15u", l="0.13u")
+    return gate_bar(x, y, 0.37, 0.5, -0.105, cont_x, bar_x1, bar_x2, depth)
+
+
+def wide_switch(kind, x, y, cont_x, bar_x1, bar_x2, depth=0.8):
+    """NMOS or PMOS 0.3/0.13 with its gate contact on a bar below."""
+    device(kind, x, y, w="0.3u", l="0.13u")
+    return gate_bar(x, y, 0.34, 0.47, -0.18, cont_x, bar_x1, bar_x2, depth)
+
+
+spans = {}
+
+
+def clock_spine(net, x, y):
+    """Metal4 spine from the clock's band line to a gate contact."""
+    spine_via(x, y)
+    band = BAND[net]
+    vwire("Metal4", x, min(band, y) - 0.1, max(band, y) + 0.1)
+    via(x, band, "Metal3", "Metal4")
+    spans.setdefault(net, []).append(x)
+
+
 def draw_switches():
-    pass
+    # ------------------------------------------------------------------
+    # substrate ties and vssa
+    # ------------------------------------------------------------------
+    device("ptap1", 0.3, SOUTH_TIE_Y, w="30.2u", l="0.78u")
+    device("ptap1", 0.3, NORTH_TIE_Y, w="30.2u", l="0.78u")
+    hwire("Metal3", 0.3, ARRAY_WEST, CROSSINGS["vssa"])
+    for x in (3.0, 9.0, 17.0, 21.5, 24.0, 29.5):
+        vwire("Metal1", x, SOUTH_TIE_Y + 0.4, CROSSINGS["vssa"] + 0.1)
+        via(x, CROSSINGS["vssa"], "Metal1", "Metal3")
+    via(VSSA_SPINE_X, CROSSINGS["vssa"], "Metal3", "Metal4")
+    vwire("Metal4", VSSA_SPINE_X, CROSSINGS["vssa"] - 0.1, NORTH_TIE_Y + 0.5)
+    spine_via(VSSA_SPINE_X, NORTH_TIE_Y + 0.39)
+
+    # ------------------------------------------------------------------
+    # one NWell at vdda
+    # ------------------------------------------------------------------
+    box(NWELL, 8.2, 8.6, 24.6, 12.8)
+    box(NWELL, 21.2, 6.4, 24.6, 12.8)
+    box(NWELL, 9.3, 12.8, 11.2, 14.8)
+    hwire("Metal1", 0.3, 20.6, VDDA_BUS_Y)
+    for x in (11.6, 15.5, 19.4):
+        device("ntap1", x, VDDA_BUS_Y + 0.1, w="1u", l="1u")
+    box(NWELL, 11.3, 11.0, 20.7, 12.8)
+
+    # ------------------------------------------------------------------
+    # vcm generator
+    # ------------------------------------------------------------------
+
+    # long bottom devices on their side, gates joined at mid height
+    for index in range(6):
+        x = LONG_X + index * LONG_PITCH
+        device("nmos", x, LONG_Y, rotation=90, w="0.15u", l="32u")
+        gy = LONG_Y + 16.37
+        box(GATPOLY, x - 0.905, gy - 0.25, x - 0.405, gy + 0.25)
+        box(CONT, x - 0.735, gy - 0.08, x - 0.575, gy + 0.08)
+    last = LONG_X + 5 * LONG_PITCH
+    gate_y = LONG_Y + 16.37
+    hwire("Metal1", LONG_X - 0.805, VCM_RISER_X + 0.15, gate_y)
+    hwire("Metal1", LONG_X - 0.28, last - 0.02, LONG_Y + 0.15, width=0.2)
+    box(METAL1, LONG_X - 0.28, SOUTH_TIE_Y + 0.5, LONG_X - 0.02, LONG_Y + 0.25)
+    box(METAL1, last - 0.28, SOUTH_TIE_Y + 0.5, last - 0.02, LONG_Y + 0.25)
+    top_y = LONG_Y + 32.59
+    hwire("Metal1", LONG_X - 0.28, VCM_RISER_X + 0.15, top_y, width=0.2)
+    via(VCM_RISER_X, top_y, "Metal1", "Metal2")
+
+    # diode-connected upper devices
+    for index in range(6):
+        x = DIODE_X + index * DIODE_PITCH
+        y = DIODE_Y
+        device("nmos", x, y, w="10u", l="0.5u")
+        box(GATPOLY, x + 0.34, y - 0.68, x + 0.84, y - 0.18)
+        box(CONT, x + 0.51, y - 0.51, x + 0.67, y - 0.35)
+        box(METAL1, x + 0.44, y - 0.58, x + 1.11, y - 0.28)
+        box(METAL1, x + 0.95, y - 1.2, x + 1.11, y + 10.0)
+        box(METAL1, x + 0.07, y, x + 0.23, y + 10.8)
+    diode_end = DIODE_X + 5 * DIODE_PITCH
+    hwire("Metal1", VCM_RISER_X - 0.15, diode_end + 1.11, DIODE_Y - 1.05)
+    hwire("Metal1", VCM_RISER_X - 0.15, diode_end + 0.23, DIODE_Y + 10.65)
+    via(VCM_RISER_X, DIODE_Y - 1.05, "Metal1", "Metal2")
+    via(VCM_RISER_X, DIODE_Y + 10.65, "Metal1", "Metal2")
+    via(VCM_RISER_X, gate_y, "Metal1", "Metal2")
+    vwire("Metal2", VCM_RISER_X, DIODE_Y + 10.55, top_y + 0.1)
+
+    # PTAT current sources, gates on one poly bar to vbp
+    for index in range(6):
+        x = SOURCE_X + index * SOURCE_PITCH
+        y = SOURCE_Y
+        device("pmos", x, y, w="0.32u", l="1u")
+        box(GATPOLY, x + 0.34, VBP_Y + 0.2, x + 1.34, y - 0.18)
+        box(METAL1, x + 0.07, y + 0.2, x + 0.23, VDDA_BUS_Y)
+        terminal(x + 1.53, y + 0.16, "Metal2")
+    source_end = SOURCE_X + 5 * SOURCE_PITCH
+    box(GATPOLY, SOURCE_X - 0.3, VBP_Y - 0.2, source_end + 1.34, VBP_Y + 0.2)
+    box(CONT, SOURCE_X - 0.23, VBP_Y - 0.08, SOURCE_X - 0.07, VBP_Y + 0.08)
+    hwire("Metal1", 0.3, SOURCE_X + 0.02, VBP_Y)
+    hwire("Metal2", VCM_RISER_X - 0.15, source_end + 1.68, SOURCE_Y + 0.16)
+    vwire("Metal2", VCM_RISER_X, SOURCE_Y + 0.06, DIODE_Y - 0.95)
+
+    # vcm out to the switches, the decoupling and the north edge
+    via(VCM_STUB_X, DIODE_Y - 1.05, "Metal1", "Metal2")
+    vwire("Metal2", VCM_STUB_X, DIODE_Y - 1.05, VCM_BUS_Y)
+    via(VCM_STUB_X, VCM_BUS_Y, "Metal2", "Metal3")
+    vwire("Metal3", VCM_STUB_X, VCM_BUS_Y - 0.2, NORTH_EDGE, width=0.6)
+    hwire("Metal3", VCM_STUB_X - 0.3, GROUP_X["topv"] + 0.45, VCM_BUS_Y, width=0.6)
+
+    device("cmim", DECAP_X, DECAP_Y, w="11.5u", l="11.5u")
+    via(15.2, 26.0, "Metal3", "TopMetal1")
+    box(TOPMETAL1, DECAP_X + 11.3, 25.18, 16.02, 26.82)
+    hwire("Metal3", 15.2, VCM_STUB_X, 26.0, width=0.6)
+    via(VSSA_SPINE_X, DECAP_Y - 0.4, "Metal3", "Metal5")
+
+    # ------------------------------------------------------------------
+    # reset inverter, rs to rs_late
+    # ------------------------------------------------------------------
+    x = INVERTER_X
+    device("pmos", x, 13.8, w="0.3u", l="0.13u")
+    device("nmos", x, 16.6, w="0.15u", l="0.13u")
+    box(GATPOLY, x + 0.34, 14.28, x + 0.5, 16.495)
+    box(GATPOLY, x - 0.2, 14.95, x + 0.5, 15.45)
+    box(CONT, x - 0.08, 15.12, x + 0.08, 15.28)
+    box(METAL1, x - 0.16, 15.04, x + 0.16, 15.36)
+    box(METAL1, x + 0.07, VDDA_BUS_Y, x + 0.23, 14.0)
+    box(METAL1, x + 0.6, 13.8, x + 0.8, 16.88)
+    via(x, 15.2, "Metal1", "Metal3")
+    vwire("Metal3", x, 15.2, BAND["rs"] + 0.15)
+    via(x + 0.7, 15.2, "Metal1", "Metal3")
+    vwire("Metal3", x + 0.7, 15.2, BAND["rs_late"] + 0.15)
+    box(METAL1, x + 0.07, 16.7, x + 0.23, 18.1)
+    spine_via(x + 0.15, 18.0)
+    hwire("Metal4", x + 0.15, VSSA_SPINE_X, 18.0)
+    spans.setdefault("rs", []).append(x)
+    spans.setdefault("rs_late", []).append(x + 0.7)
+
+    # ------------------------------------------------------------------
+    # bottom-plate switches, one row for each plate
+    # ------------------------------------------------------------------
+    inputs = {"bota": {"D1": "dvbe", "D2": "vssa"}, "botv": {"D1": "vssa", "D2": "vbe"}}
+    clocks = {"D1N": "s1d", "D1P": "s1d_b", "D2N": "s2d", "D2P": "s2d_b"}
+    for net, y in PLATE_ROWS.items():
+        for name, x in PLATE_X.items():
+            kind = "nmos" if name.endswith("N") else "pmos"
+            gx, gy = wide_switch(kind, x, y, 0.8, 0.34, 1.05)
+            spine_via(gx, gy)
+
+            # plate side up to the row's Metal3 line
+            terminal(x + 0.66, y + 0.15, "Metal2")
+            vwire("Metal2", x + 0.66, y + 0.15, y + 1.0, width=0.2)
+            via(x + 0.66, y + 1.0, "Metal2", "Metal3")
+
+            # input side down to its line, on Metal2 for D1 and Metal1 for D2
+            terminal(x + 0.15, y + 0.15, "Metal2")
+            if name.startswith("D1"):
+                vwire("Metal2", x + 0.15, y - 1.5, y + 0.15, width=0.2)
+            else:
+                vwire("Metal2", x + 0.15, y - 1.0, y + 0.15, width=0.2)
+                via(x + 0.15, y - 1.0, "Metal1", "Metal2")
+                vwire("Metal1", x + 0.15, y - 1.9, y - 1.0, width=0.16)
+        hwire("Metal3", PLATE_X["D1P"] + 0.5, ARRAY_WEST, y + 1.0)
+        hwire("Metal2", 20.45 if inputs[net]["D1"] == "dvbe" else PLATE_X["D1P"] + 0.05,
+              PLATE_X["D1N"] + 0.25, y - 1.5)
+        hwire("Metal1", 19.85 if inputs[net]["D2"] == "vbe" else PLATE_X["D2P"] + 0.07,
+              PLATE_X["D2N"] + 0.6 if inputs[net]["D2"] == "vssa" else PLATE_X["D2N"] + 0.23,
+              y - 1.9, width=0.2)
+
+    for name, x in PLATE_X.items():
+        net = clocks[name]
+        x = x + 0.8
+        vwire("Metal4", x, PLATE_ROWS["bota"] - 0.9, BAND[net] + 0.1)
+        via(x, BAND[net], "Metal3", "Metal4")
+        spans.setdefault(net, []).append(x)
+
+    # inputs: dvbe and vbe to the south edge, vssa to the ties
+    vwire("Metal2", 20.6, SOUTH_TIE_Y + 0.1, PLATE_ROWS["bota"] - 1.4)
+    via(20.0, PLATE_ROWS["botv"] - 1.9, "Metal1", "Metal2")
+    vwire("Metal2", 20.0, SOUTH_TIE_Y + 0.1, PLATE_ROWS["botv"] - 1.8)
+    vwire("Metal1", PLATE_X["D2N"] + 0.5, SOUTH_TIE_Y + 0.4, PLATE_ROWS["bota"] - 1.8, width=0.2)
+    vwire("Metal2", 28.4, CROSSINGS["vssa"], PLATE_ROWS["botv"] - 1.4)
+    hwire("Metal2", PLATE_X["D1N"] + 0.1, 28.55, PLATE_ROWS["botv"] - 1.5)
+    via(28.4, CROSSINGS["vssa"], "Metal2", "Metal3")
+
+    # ------------------------------------------------------------------
+    # top-plate switches, one group for each top plate
+    # ------------------------------------------------------------------
+    # Both groups have the same shape, so their charge injection and
+    # leakage match; topa's exit runs on Metal2 under a vssa strip, which
+    # the topv group's clock spines cross.
+    group_clocks = {"topa": ("s2v", "s1", "s2a"), "topv": ("s2a", "s1", "s2v")}
+    for net, gx in GROUP_X.items():
+        y = GROUP_Y
+        hold, sample, transfer = group_clocks[net]
+        clock_spine(hold, *narrow_switch(gx, y, -0.8, -1.1, 0.5))
+        clock_spine(sample, *narrow_switch(gx, y + 1.9, -1.4, -1.7, 0.5))
+        clock_spine(transfer, *narrow_switch(gx, y + 3.8, -2.0, -2.3, 0.5))
+
+        # vcm side, the sources of the two lower devices
+        box(METAL1, gx + 0.07, y + 0.02, gx + 0.23, y + 2.18)
+        box(METAL1, gx + 0.07, VCM_BUS_Y, gx + 0.23, y + 0.1)
+        via(gx + 0.15, VCM_BUS_Y, "Metal1", "Metal3")
+
+        # top-plate node, drains of all three
+        for dy in (0.0, 1.9, 3.8):
+            terminal(gx + 0.72, y + dy + 0.15, "Metal2")
+        exit_y = CROSSINGS[net]
+        vwire("Metal2", gx + 0.8, exit_y - 0.15, y + 3.95 + 0.1)
+        hwire("Metal2", gx + 0.65, JOG_X + 0.15, exit_y)
+        via(JOG_X, exit_y, "Metal2", "Metal3")
+        hwire("Metal3", JOG_X - 0.15, ARRAY_WEST, exit_y)
+
+        # summing-node side of the transfer switch
+        terminal(gx + 0.15, y + 3.95, "Metal2")
+        vwire("Metal2", gx + 0.15, y + 3.95, CROSSINGS["inn"], width=0.2)
+        via(gx + 0.15, CROSSINGS["inn"], "Metal2", "Metal3")
+
+    hwire("Metal3", VSSA_SPINE_X - 0.2, JOG_X - 0.4, CROSSINGS["topa"], width=0.8)
+
+    # ------------------------------------------------------------------
+    # integrator reset and its dummy
+    # ------------------------------------------------------------------
+    y = GROUP_Y + 3.8
+    clock_spine("rs", *wide_switch("nmos", RESET_X, y, -0.8, -1.1, 0.47))
+    clock_spine("rs_late", *narrow_switch(DUMMY_X, y, -0.8, -1.1, 0.5))
+    for x in (RESET_X + 0.66, DUMMY_X + 0.15, DUMMY_X + 0.72):
+        terminal(x, y + 0.15, "Metal2")
+        vwire("Metal2", x, y + 0.15, CROSSINGS["inn"], width=0.2)
+        via(x, CROSSINGS["inn"], "Metal2", "Metal3")
+
+    # out, from the reset switch to the north edge and down to its line
+    terminal(RESET_X + 0.15, y + 0.15, "Metal2")
+    hwire("Metal2", OUT_X - 0.15, RESET_X + 0.25, y + 0.15)
+    vwire("Metal2", OUT_X, 12.6, NORTH_EDGE)
+    via(OUT_X, 12.6, "Metal2", "Metal3")
+    vwire("Metal3", OUT_X, CROSSINGS["out"] - 0.15, 12.6)
+    hwire("Metal3", OUT_X - 0.15, ARRAY_WEST, CROSSINGS["out"])
+
+    # ------------------------------------------------------------------
+    # summing node, shielded by vssa on every side
+    # ------------------------------------------------------------------
+    inn_x = RESET_X + 0.66
+    inn_y = CROSSINGS["inn"]
+    hwire("Metal3", inn_x - 0.15, ARRAY_WEST, inn_y)
+    vwire("Metal3", inn_x, inn_y, NORTH_EDGE)
+    hwire("Metal3", inn_x - 0.85, SHIELD_EAST, inn_y - 0.7)
+    hwire("Metal3", inn_x + 0.55, SHIELD_EAST, inn_y + 0.7)
+    vwire("Metal3", inn_x - 0.7, inn_y - 0.85, NORTH_TIE_Y + 0.6)
+    vwire("Metal3", inn_x + 0.7, inn_y + 0.55, NORTH_TIE_Y + 0.6)
+    box(METAL4, inn_x - 0.85, inn_y - 0.85, SHIELD_EAST, inn_y + 0.85)
+    box(METAL4, inn_x - 0.85, inn_y - 0.85, inn_x + 0.85, NORTH_TIE_Y + 0.6)
+    for x, y in ((inn_x - 0.7, inn_y - 0.7), (SHIELD_EAST - 0.3, inn_y - 0.7),
+                 (SHIELD_EAST - 0.3, inn_y + 0.7), (inn_x + 0.7, inn_y + 0.7)):
+        via(x, y, "Metal3", "Metal4")
+    via(inn_x - 0.7, NORTH_TIE_Y + 0.39, "Metal1", "Metal3")
+    via(inn_x + 0.7, NORTH_TIE_Y + 0.39, "Metal1", "Metal3")
+
+    # ------------------------------------------------------------------
+    # clock band, from the south edge
+    # ------------------------------------------------------------------
+    for net, x in CLOCK_PORTS_X.items():
+        vwire("Metal4", x, SOUTH_TIE_Y + 0.1, BAND[net] + 0.1)
+        via(x, BAND[net], "Metal3", "Metal4")
+        spans.setdefault(net, []).append(x)
+    for net, xs in spans.items():
+        hwire("Metal3", min(xs) - 0.15, max(xs) + 0.15, BAND[net])
+
+    # ------------------------------------------------------------------
+    # ports
+    # ------------------------------------------------------------------
+    label("vssa", 0.5, CROSSINGS["vssa"], "Metal3")
+    label("vdda", 0.5, VDDA_BUS_Y, "Metal1")
+    label("vbp", 0.5, VBP_Y, "Metal1")
+    label("vbe", 20.0, SOUTH_TIE_Y + 0.2, "Metal2")
+    label("dvbe", 20.6, SOUTH_TIE_Y + 0.2, "Metal2")
+    for net, x in CLOCK_PORTS_X.items():
+        label(net, x, SOUTH_TIE_Y + 0.2, "Metal4")
+    label("inn", inn_x, NORTH_EDGE - 0.1, "Metal3")
+    label("out", OUT_X, NORTH_EDGE - 0.1, "Metal2")
+    label("vcm", VCM_STUB_X, NORTH_EDGE - 0.1, "Metal3")
 
 
 draw_array()
