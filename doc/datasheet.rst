@@ -25,7 +25,7 @@ The blocks are connected as follows.
                  +------ wastherm_ctrl (SystemVerilog) <--+
                          count[10:0], done, busy
 
-The PTAT core is drawn and simulated from its extracted layout. The OTA, front end, comparator and clock generator are simulated as transistors from their schematics, and the controller runs through the stock OpenROAD flow.
+The PTAT core and the front end are drawn and simulated from their extracted layouts. The OTA, comparator and clock generator are simulated as transistors from their schematics, and the controller runs through the stock OpenROAD flow.
 
 2. Ports
 ========
@@ -205,7 +205,7 @@ At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count
 4.2 Model parameters
 --------------------
 
-The real-number model (model/wastherm_model.sv) takes the parameters of the following table. The trim bench and the convert bench take them afresh at every corner and mismatch sample from their own block runs (wastherm/parameters.py). The core, the front end in phase 1 and the OTA closed through a 0 V source are powered up in a transient and then swept in temperature from 0 to 85 °C in 5 °C steps. VBE and ΔVBE are read at the core's ports, and the OTA's offset as its output less vcm. An AC run at the corner's temperature gives the OTA's gain, the comparator offset bench gives V_c, and α and C_int/C_u are the ratios of the front end's cap_cmim areas. The summing_leak bench gives the mean current into the summing node over a cycle (phase 1 and the mean of both transfers, each half a cycle) and the capacitance of C_u at the corner. VG0, VBE(Tr) and η are fitted by least squares to the 18 VBE points with m = 1 and Tr = 27 °C, and r and tn to the 18 ΔVBE points, in the forms
+The real-number model (model/wastherm_model.sv) takes the parameters of the following table. The trim bench and the convert bench take them afresh at every corner and mismatch sample from their own block runs (wastherm/parameters.py). The core, the front end in phase 1 and the OTA closed through a 0 V source are powered up in a transient and then swept in temperature from 0 to 85 °C in 5 °C steps. VBE and ΔVBE are read at the core's ports, and the OTA's offset as its output less vcm. An AC run at the corner's temperature gives the OTA's gain, the comparator offset bench gives V_c, and the charge-transfer bench of the front end alone gives α, C_int/C_u and C_u from the charges that its capacitors transfer (Section 8.2). The summing_leak bench gives the mean current into the summing node over a cycle (phase 1 and the mean of both transfers, each half a cycle). VG0, VBE(Tr) and η are fitted by least squares to the 18 VBE points with m = 1 and Tr = 27 °C, and r and tn to the 18 ΔVBE points, in the forms
 
     VBE(T)  = VG0 − (VG0 − VBE(Tr))·T/Tr − (η − m)·(kT/q)·ln(T/Tr)
     ΔVBE(T) = (kT/q)·ln(8·r)·(1 + tn·(T − Tr))
@@ -464,10 +464,88 @@ Power is specified at tt, 1.2 V and 27 °C, and is given in the following table 
 | clock generator            |                |           |                  |                  |
 +----------------------------+----------------+-----------+------------------+------------------+
 
-8. Area
-=======
+8. Layout and area
+==================
 
-The drawn PTAT core measures 164.8 µm by 62.5 µm, or 10302 µm², with no DRC error and a matched LVS in the sign-off of the core's own configuration of 2026-12-26 ("Wastherm PTAT core", Section 6.4). The controller takes 3756 µm² of standard cells at 35 % utilization in the stock OpenROAD flow. The OTA, front end, comparator and clock generator are not drawn yet, so the area of the whole IP is not given.
+The drawn blocks are each a leaf cell written by a klayout.db script of the project, which places the kit's SG13_dev PCells one at a time and draws every wire itself. ``make gds`` writes their GDS, and ``make layout-plot`` draws the pictures of this section. Each is simulated from its extraction (capacitance only) in every bench that holds it. The controller takes 3756 µm² of standard cells at 35 % utilization in the stock OpenROAD flow. The OTA, comparator and clock generator are not drawn yet, so the area of the whole IP is not given.
+
+8.1 PTAT core
+-------------
+
+The drawn PTAT core measures 164.8 µm by 62.5 µm, or 10302 µm², with no DRC error and a matched LVS in the sign-off of the core's own configuration of 2026-12-26 ("Wastherm PTAT core", Section 6.4).
+
+8.2 Front end
+-------------
+
+The front end measures 129.1 µm by 65.9 µm, and signoff gives its area as 8510 µm². The kit's KLayout deck finds no error in it and signoff's LVS matches it to the schematic, in the sign-off of its own configuration (signoff/sc_frontend.toml) of 2026-12-26. The switches, the integrator reset and the vcm generator lie in a zone 31 µm wide at the west edge, and the capacitor array lies east of it.
+
+.. image:: sc_frontend_layout.png
+   :width: 100%
+
+The 20 cap_cmim units of 4 µm by 4 µm lie on a 9 µm pitch in three rows of seven, inside a ring of 24 dummy units. The placement is given in the following table (rows from the north, A a unit of α·C_u, V the unit C_u on VBE, I a unit of C_int, D a dummy with both plates at vssa, the ring not shown). V sits at the centre, the centroid of the nine A units is exactly on it, and that of the ten I units lies within 0.1 pitch of it, for which one inner position is a dummy.
+
++---+---+---+---+---+---+---+
+| I | I | D | A | A | A | I |
++---+---+---+---+---+---+---+
+| I | A | A | V | A | I | I |
++---+---+---+---+---+---+---+
+| I | A | I | A | A | I | I |
++---+---+---+---+---+---+---+
+
+The Metal5 bottom plates face the switched side. Each unit has the same tab on its south side, with one via down to Metal4 lines that run under each row to the west. The TopMetal1 top plates are reached through one TopVia2 at each unit's centre and joined on TopMetal2 over their own units, the dummies or vssa. The α unit over which the topv line leaves is the exception and joins its east neighbour through TopMetal1. The gaps between the plates are filled with vssa Metal5. The summing node inn runs between vssa tracks on TopMetal2 and crosses to the switches between vssa Metal3 lines under a vssa plate, and no clock line runs beside or across it.
+
+The switches of the α group and of the VBE unit are exact copies of each other in device, orientation, contacts and local wiring. Every gate has its own Metal4 line from a band of Metal3 clock lines fed from the south edge. The six slices of the vcm generator lie at the west edge, its decoupling capacitor over them, and vcm reaches the top-plate switches on a 0.6 µm Metal3 bus.
+
+The charge-transfer bench (benches/charge_transfer.sp) steps every capacitor of the extracted front end alone at two amplitudes, with the summing node held by an ideal source, and takes α, C_int/C_u and C_u from the differences of the charges, so the switches' injection cancels. In the sign-off of the front end's configuration of 2026-12-26, α is 9.018 to 9.021 over the three corners against the 8.91 to 9.09 of its row. The model takes these three figures from the same bench at every corner and sample.
+
+The ports lie on the block's edges as given in the following table (positions in µm from the lower left corner).
+
++-------------------------------------------+-------------------------+---------+
+| Port                                      | Place                   | Layer   |
++===========================================+=========================+=========+
+| vssa                                      | west, (0.5, 2.0)        | Metal3  |
++-------------------------------------------+-------------------------+---------+
+| vbp                                       | west, (0.5, 9.2)        | Metal1  |
++-------------------------------------------+-------------------------+---------+
+| vdda                                      | west, (0.5, 11.2)       | Metal1  |
++-------------------------------------------+-------------------------+---------+
+| vbe, dvbe                                 | south, x 20.0 and 20.6  | Metal2  |
++-------------------------------------------+-------------------------+---------+
+| s1d, s1d_b, s2d, s2d_b, s1, s2a, s2v, rs  | south, x 11.6 to 15.8   | Metal4  |
+|                                           | in steps of 0.6         |         |
++-------------------------------------------+-------------------------+---------+
+| vcm                                       | north, (16.6, 35.5)     | Metal3  |
++-------------------------------------------+-------------------------+---------+
+| out                                       | north, (17.6, 35.5)     | Metal2  |
++-------------------------------------------+-------------------------+---------+
+| inn                                       | north, (20.06, 35.5)    | Metal3  |
++-------------------------------------------+-------------------------+---------+
+
+The couplings of the extraction that the benches simulate are given in the following table, from the netlist of that sign-off. A coupling from a switched bottom-plate net into a top-plate net adds a charge to every transfer, which the charge-transfer bench takes into α. Couplings between the top-plate nets carry almost no charge, because both ends stay near vcm.
+
++----------------------------------------------+-------------+
+| Nets                                         | Coupling    |
++==============================================+=============+
+| topa to botv, topa to out                    | 0.07, 0.18  |
+|                                              | fF          |
++----------------------------------------------+-------------+
+| topv to bota, inn to bota                    | 0.09, 0.17  |
+|                                              | fF          |
++----------------------------------------------+-------------+
+| topa to bota, topv to botv (beside the MIM)  | 3.36, 0.34  |
+|                                              | fF          |
++----------------------------------------------+-------------+
+| topa to topv, inn to topa                    | 6.83, 2.42  |
+|                                              | fF          |
++----------------------------------------------+-------------+
+| inn to each clock line                       | 0.015 fF at |
+|                                              | most        |
++----------------------------------------------+-------------+
+| topa to each clock line                      | 0.097 fF at |
+|                                              | most        |
++----------------------------------------------+-------------+
+| inn to vssa                                  | 40.3 fF     |
++----------------------------------------------+-------------+
 
 9. Limitations
 ==============

@@ -9,7 +9,7 @@ import klayout.lay as lay
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 # fill and frame only the layers that tell the floorplan
-SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "67/0", "126/0", "31/0", "36/0", "128/0"}
+SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "67/0", "126/0", "134/0", "31/0", "36/0", "128/0"}
 
 # picture width in pixels, height from the cell's aspect
 WIDTH = 1200

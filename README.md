@@ -47,18 +47,18 @@ Each block is one file, listed in the following table. The analog blocks are han
 | Controller | rtl/wastherm_ctrl.sv | conversion sequence, one-cycle loop delay, ones counter |
 | Controller flow | flow/config.mk, flow/constraint.sdc, flow/report.tcl | settings of the stock OpenROAD flow, clock, ports and 5 % derates, slack at each corner and unrouted nets; wastherm/flow.py runs it into build/flow (`make flow`) |
 | Model | model/wastherm_model.sv | real-number model of the sensor with the controller inside: VBE(T) and ΔVBE(T) of the core in their physical form, the charge balance with the OTA's finite gain and offset, the current into the summing node, and the comparator's offset |
-| Model parameters | wastherm/parameters.py | the core's VBE and ΔVBE from 0 to 85 °C, the OTA's gain and offset, the comparator's offset and the capacitor ratios, from block runs at the corner and mismatch sample of each run |
+| Model parameters | wastherm/parameters.py | the core's VBE and ΔVBE from 0 to 85 °C, the OTA's gain and offset, the comparator's offset, α, C_int/C_u and C_u from the front end's charge transfer, from block runs at the corner and mismatch sample of each run |
 | Trim | wastherm/trim.py, wastherm/reading.py | two-point trim at 10 and 75 °C, and the trim bench, which reads 0 to 85 °C on a 0.25 °C grid from full 1024-cycle conversions of the model, all in one run of the model |
 | Logic testbenches | benches/logic_tb.sv, benches/logic_reset_tb.sv | self-checking conversions of the model and the controller's reset test with unknown inputs, in Icarus Verilog |
 | Measurement | wastherm/ | Python package that turns simulation output into figures, with pytest tests in tests/ |
 
-The drawn PTAT core is written by layout/ptat_core.py, a klayout.db script that places the kit's SG13_dev PCells and draws its wires; `make gds` runs it and writes build/gds/ptat_core.gds, which is built from source and never committed.
+The drawn PTAT core and front end are written by layout/ptat_core.py and layout/sc_frontend.py, klayout.db scripts that place the kit's SG13_dev PCells and draw their wires. `make gds` runs them and writes build/gds/, which is built from source and never committed.
 
 The documents are listed in the following table.
 
 | Document | Content |
 |---|---|
-| doc/datasheet.rst | sensor datasheet: ports, conversion timing, characteristics at each corner, noise estimate, trim, power, area, limitations |
+| doc/datasheet.rst | sensor datasheet: ports, conversion timing, characteristics at each corner, noise estimate, trim, power, layout of the front end, area, limitations |
 | doc/ptat_core.rst | PTAT core datasheet: design, split factor, performance, limitations, layout |
 | doc/error_budget.rst | offset and start-up budget, from which the mismatch rows take their limits |
 | doc/design_review.rst | findings of the design reviews (R1 to R26), with fix and covering bench |
@@ -71,7 +71,7 @@ The documents are listed in the following table.
 
 ## 3. Building and testing
 
-The project needs ngspice with OSDI support, Icarus Verilog, KLayout (which writes the core's GDS), Magic and Netgen (which `signoff` calls for extraction and LVS), Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, the stock OpenROAD flow scripts under FLOW_HOME, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification from the benches in signoff/wastherm.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice with OSDI support, Icarus Verilog, KLayout (which writes the GDS of the drawn blocks), Magic and Netgen (which `signoff` calls for extraction and LVS), Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, the stock OpenROAD flow scripts under FLOW_HOME, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification from the benches in signoff/wastherm.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands run the main job. The first builds the project and runs a conversion of 128 cycles on transistors at tt and 27 °C, and prints the ones count of the transistors and of the model. The second runs the tests.
 
@@ -84,11 +84,11 @@ The controller's own testbenches run alone with `make logic`, in about a second.
 
 `make plots` draws the reading error, the ones count and the integrator output of a sign-off run into doc/, from the folder in PLOTS_FROM (build/signoff/wastherm/spec by default, which leaves out the runs of the planted faults).
 
-Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the core's GDS. `make convert` takes about 20 minutes on one core, most of it in the 128-cycle transient on the extracted core. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On a clean clone with an empty HOME, `.ci/run` took 55 minutes on 8 cores on 2026-12-26 and ended SIGNOFF PASS for both configurations, with a 200-sample mismatch sweep running on three of the cores for its first 20 minutes, so the time is an upper bound. Earlier clean-clone runs took 35 to 37 minutes on 8 and 6 cores and 92 minutes held to 2 cores, with one conversion fewer and lighter front-end benches. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
+Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the GDS of the drawn blocks. `make convert` takes about 20 minutes on one core, most of it in the 128-cycle transient on the extracted core. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On a clean clone with an empty HOME, `.ci/run` took 55 minutes on 8 cores on 2026-12-26 and ended SIGNOFF PASS for both configurations, with a 200-sample mismatch sweep running on three of the cores for its first 20 minutes, so the time is an upper bound. Earlier clean-clone runs took 35 to 37 minutes on 8 and 6 cores and 92 minutes held to 2 cores, with one conversion fewer and lighter front-end benches. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
 
 ## 4. Results
 
-The PTAT core is simulated from its drawn layout, extracted with capacitance only, in every bench that holds it. The OTA, front end, comparator and clock generator are simulated as transistors from their schematics. Every figure is given once, in the datasheet (doc/datasheet.rst), with the run, bench and netlist that made it, and the following table shows where.
+The PTAT core and the front end are simulated from their drawn layouts, extracted with capacitance only, in every bench that holds them. The OTA, comparator and clock generator are simulated as transistors from their schematics. Every figure is given once, in the datasheet (doc/datasheet.rst), with the run, bench and netlist that made it, and the following table shows where.
 
 | Rows | Datasheet section |
 |---|---|
@@ -101,7 +101,7 @@ The PTAT core is simulated from its drawn layout, extracted with capacitance onl
 | power, power_stretch, clockgen_current | 7 Power |
 | logic_conversion, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 3.1 Conversion sequence |
 
-Both configurations in signoff/ are judged by `signoff run` in CI, whose last line is the verdict. What is not met stands in signoff/pending (Section 5).
+Every configuration in signoff/ is judged by `signoff run` in CI, whose last line is the verdict. What is not met stands in signoff/pending (Section 5).
 
 ## 5. Open items
 
