@@ -24,6 +24,9 @@ module logic_tb;
     real         tn         = 0.0;
     real         alpha      = 9.0;
     real         cint_ratio = 10.0;
+    real         cint_dvbe  = 10.0;
+    real         cross_vbe  = 0.0;
+    real         cross_dvbe = 0.0;
     real         gain       = 1.0e4;
     real         vos        = 0.0;
     real         vc         = 0.0;
@@ -39,7 +42,8 @@ module logic_tb;
     wastherm_model model (
         .clk(clk), .rst_n(rst_n), .start(start),
         .temp_c(temp_c), .vg0(vg0), .vbe_tr(vbe_tr), .eta(eta), .m(m), .r(r), .tr_c(tr_c), .tn(tn),
-        .alpha(alpha), .cint_ratio(cint_ratio), .gain(gain), .vos(vos), .vc(vc), .leak(leak), .cu(cu),
+        .alpha(alpha), .cint_ratio(cint_ratio), .cint_dvbe_ratio(cint_dvbe), .cross_vbe(cross_vbe),
+        .cross_dvbe(cross_dvbe), .gain(gain), .vos(vos), .vc(vc), .leak(leak), .cu(cu),
         .sel(sel), .int_rst(int_rst), .count(count), .done(done), .busy(busy), .vout(vout)
     );
 

@@ -21,6 +21,9 @@ module wastherm_model (
     input  real         tn,
     input  real         alpha,
     input  real         cint_ratio,
+    input  real         cint_dvbe_ratio,
+    input  real         cross_vbe,
+    input  real         cross_dvbe,
     input  real         gain,
     input  real         vos,
     input  real         vc,
@@ -83,7 +86,13 @@ module wastherm_model (
     // vcm in phase 1 and given up there in phase 2 leaves
     //   C_u·(VBE - V_os)         out of C_int on a VBE transfer (sel high)
     //   α·C_u·(ΔVBE + V_os)      into C_int on a ΔVBE transfer
-    // and the reset closes the OTA around itself at vcm + V_os. The leakage
+    // and the reset closes the OTA around itself at vcm + V_os. The drawn
+    // array couples each group's top plate, joined to the summing node, to the
+    // other group's bottom plate, which steps in the same phase 2, so that
+    //   cross_vbe·C_u·VBE         adds to a ΔVBE transfer
+    //   cross_dvbe·C_u·ΔVBE       adds to a VBE transfer
+    // and C_int takes in the top plate's own coupling to the output, which
+    // differs between the groups (cint_dvbe_ratio and cint_ratio). The leakage
     // current into the summing node over the cycle, the OTA's gate current
     // and the switches', leaves
     //   leak·t/C_u                out of C_int
@@ -94,12 +103,12 @@ module wastherm_model (
             next = vos * gain / (gain + 1.0);
         end else begin
             sample_core();
-            closed = cint_ratio * (1.0 + 1.0 / gain);
+            closed = (sel ? cint_ratio : cint_dvbe_ratio) * (1.0 + 1.0 / gain);
             drift  = leak * ($realtime - last_edge) * 1.0e-9 / cu;
             if (sel)
-                next = (closed * vout - (vbe - vos) - drift) / (closed + 1.0 / gain);
+                next = (closed * vout - (vbe - vos) + cross_dvbe * dvbe - drift) / (closed + 1.0 / gain);
             else
-                next = (closed * vout + alpha * (dvbe + vos) - drift) / (closed + alpha / gain);
+                next = (closed * vout + alpha * (dvbe + vos) + cross_vbe * vbe - drift) / (closed + alpha / gain);
         end
         last_edge = $realtime;
         vout <= next;

@@ -13,7 +13,8 @@ module wastherm_model_run;
     logic        start = 1'b0;
     logic        sel, int_rst, done, busy;
     logic [10:0] count;
-    real         temp_c, vg0, vbe_tr, eta, m, r, tr_c, tn, alpha, cint_ratio, gain, vos, vc, leak, cu, vout;
+    real         temp_c, vg0, vbe_tr, eta, m, r, tr_c, tn, alpha, cint_ratio, cint_dvbe_ratio, cross_vbe, cross_dvbe,
+                 gain, vos, vc, leak, cu, vout;
     integer      cycles, transfer, conversion, file, found;
     reg [8*1024-1:0] points;
     string       decisions;
@@ -22,7 +23,8 @@ module wastherm_model_run;
     wastherm_model model (
         .clk(clk), .rst_n(rst_n), .start(start),
         .temp_c(temp_c), .vg0(vg0), .vbe_tr(vbe_tr), .eta(eta), .m(m), .r(r), .tr_c(tr_c), .tn(tn),
-        .alpha(alpha), .cint_ratio(cint_ratio), .gain(gain), .vos(vos), .vc(vc), .leak(leak), .cu(cu),
+        .alpha(alpha), .cint_ratio(cint_ratio), .cint_dvbe_ratio(cint_dvbe_ratio),
+        .cross_vbe(cross_vbe), .cross_dvbe(cross_dvbe), .gain(gain), .vos(vos), .vc(vc), .leak(leak), .cu(cu),
         .sel(sel), .int_rst(int_rst), .count(count), .done(done), .busy(busy), .vout(vout)
     );
 
@@ -47,15 +49,18 @@ module wastherm_model_run;
             !$value$plusargs("m=%f", m) || !$value$plusargs("r=%f", r) ||
             !$value$plusargs("tr_c=%f", tr_c) || !$value$plusargs("tn=%f", tn) ||
             !$value$plusargs("alpha=%f", alpha) ||
-            !$value$plusargs("cint_ratio=%f", cint_ratio) || !$value$plusargs("gain=%f", gain) ||
+            !$value$plusargs("cint_ratio=%f", cint_ratio) || !$value$plusargs("cint_dvbe_ratio=%f", cint_dvbe_ratio) ||
+            !$value$plusargs("cross_vbe=%f", cross_vbe) || !$value$plusargs("cross_dvbe=%f", cross_dvbe) ||
+            !$value$plusargs("gain=%f", gain) ||
             !$value$plusargs("vc=%f", vc) ||
             !$value$plusargs("leak=%f", leak) || !$value$plusargs("cu=%f", cu) ||
             !$value$plusargs("cycles=%d", cycles)) begin
-            $display("error: give +temp_c +vos or +points, and +vg0 +vbe_tr +eta +m +r +tr_c +tn +alpha +cint_ratio +gain +vc +leak +cu +cycles");
+            $display("error: give +temp_c +vos or +points, and +vg0 +vbe_tr +eta +m +r +tr_c +tn +alpha +cint_ratio +cint_dvbe_ratio +cross_vbe +cross_dvbe +gain +vc +leak +cu +cycles");
             $finish;
         end
-        if (gain <= 0.0 || cint_ratio <= 0.0 || r <= 0.0 || cu <= 0.0 || cycles < 1 || cycles > 1024) begin
-            $display("error: gain, cint_ratio, r and cu must be positive and cycles 1 to 1024");
+        if (gain <= 0.0 || cint_ratio <= 0.0 || cint_dvbe_ratio <= 0.0 || r <= 0.0 || cu <= 0.0 ||
+            cycles < 1 || cycles > 1024) begin
+            $display("error: gain, cint_ratio, cint_dvbe_ratio, r and cu must be positive and cycles 1 to 1024");
             $finish;
         end
 

@@ -14,7 +14,8 @@ from wastherm.model import (ModelParameters, parse_conversions, parse_transfers,
 from wastherm.waveform import MeasurementError
 
 CORE = CoreFit(vg0=0.979, vbe_tr=0.6236, eta=4.26, m=1.0, r=1.057, tr=27.0, vbe_residual=0.0, dvbe_residual=0.0)
-TYPICAL = ModelParameters(CORE, alpha=9.0, cint_ratio=10.0, gain=1e6, vos=0.0, vc=0.0, leak=0.0, cu=24.6e-15)
+TYPICAL = ModelParameters(CORE, alpha=9.0, cint_ratio=10.0, gain=1e6, vos=0.0, vc=0.0, leak=0.0, cu=24.6e-15,
+                          cint_dvbe_ratio=10.0, cross_vbe=0.0, cross_dvbe=0.0)
 
 
 def balance(parameters, temperature):
@@ -40,6 +41,22 @@ def test_steps_follow_the_core_curve():
             assert step == pytest.approx(-CORE.vbe(temperature) / 10.0, rel=1e-4)
         else:
             assert step == pytest.approx(9 * CORE.dvbe(temperature) / 10.0, rel=1e-4)
+
+
+def test_cross_terms_and_integrating_ratios_enter_their_own_transfers():
+    # 0.3 % of VBE into every ΔVBE transfer, 1 % of ΔVBE into every VBE
+    # transfer, and C_int larger by 1 % in ΔVBE transfers alone
+    temperature = 60.0
+    coupled = replace(TYPICAL, cross_vbe=-0.003, cross_dvbe=0.01, cint_dvbe_ratio=10.1)
+    bits, outputs = run_model(coupled, temperature, 16)
+    vbe, dvbe = CORE.vbe(temperature), CORE.dvbe(temperature)
+    assert 0 in bits[1:15] and 1 in bits[1:15]
+    for index in range(1, 15):
+        step = outputs[index + 1] - outputs[index]
+        if bits[index]:
+            assert step == pytest.approx((-vbe + 0.01 * dvbe) / 10.0, rel=1e-4)
+        else:
+            assert step == pytest.approx((9 * dvbe - 0.003 * vbe) / 10.1, rel=1e-4)
 
 
 def test_count_rises_with_temperature():

@@ -49,14 +49,16 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
 
 
 def test_core_fit_from_the_runs():
-    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4, leak=0.0, cu=24.6e-15)
+    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4, leak=0.0, cu=24.6e-15,
+                     cint_dvbe_ratio=10.0, cross_vbe=0.0, cross_dvbe=0.0)
     core = runs.core()
     assert (core.vg0, core.eta, core.r) == (pytest.approx(0.979, abs=1e-9), pytest.approx(4.26, abs=1e-7),
                                            pytest.approx(1.057, abs=1e-12))
 
 
 def test_offset_between_and_at_the_points():
-    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4, leak=0.0, cu=24.6e-15)
+    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=-2e-4, leak=0.0, cu=24.6e-15,
+                     cint_dvbe_ratio=10.0, cross_vbe=0.0, cross_dvbe=0.0)
     assert runs.offset(27.0) == pytest.approx(offset_line(27.0), rel=1e-9)
     assert runs.offset(0.0) == pytest.approx(offset_line(0.0), rel=1e-9)
     assert runs.offset(85.0) == pytest.approx(offset_line(85.0), rel=1e-9)
@@ -66,28 +68,36 @@ def test_offset_between_and_at_the_points():
 
 
 def test_offset_outside_the_sweep_fails():
-    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=0.0, leak=0.0, cu=24.6e-15)
+    runs = BlockRuns(points(), gain=6500.0, alpha=9.0, cint_ratio=10.0, vc=0.0, leak=0.0, cu=24.6e-15,
+                     cint_dvbe_ratio=10.0, cross_vbe=0.0, cross_dvbe=0.0)
     with pytest.raises(MeasurementError, match="outside"):
         runs.offset(90.0)
 
 
-TRANSFER = "q1 = 12.602\nalpha = 8.9984\ncint_ratio = 9.999\ncu_ff = 22.247\n"
+TRANSFER = ("q_a1 = 12.602\nalpha = 9.0189\ncint_ratio = 10.017\ncint_dvbe_ratio = 10.024\n"
+            "cross_vbe = -0.0028664\ncross_dvbe = 0.010309\ncu_ff = 24.98\n")
 
 
 def test_charge_transfer_values_are_read():
-    alpha, cint_ratio, cu = transfer_values(TRANSFER)
-    assert alpha == pytest.approx(8.9984)
-    assert cint_ratio == pytest.approx(9.999)
-    assert cu == pytest.approx(22.247e-15)
+    found = transfer_values(TRANSFER)
+    assert found == pytest.approx({"alpha": 9.0189, "cint_ratio": 10.017, "cint_dvbe_ratio": 10.024,
+                                   "cross_vbe": -0.0028664, "cross_dvbe": 0.010309, "cu": 24.98e-15})
 
 
 def test_charge_transfer_without_a_value_or_with_none_transferred_is_refused():
-    with pytest.raises(MeasurementError, match="cint_ratio"):
-        transfer_values(TRANSFER.replace("cint_ratio", "ratio"))
+    with pytest.raises(MeasurementError, match="cint_dvbe_ratio"):
+        transfer_values(TRANSFER.replace("cint_dvbe_ratio", "ratio"))
     with pytest.raises(MeasurementError, match="cu_ff"):
-        transfer_values(TRANSFER.replace("22.247", "0"))
+        transfer_values(TRANSFER.replace("24.98", "0"))
     with pytest.raises(MeasurementError, match="alpha"):
-        transfer_values(TRANSFER.replace("8.9984", "nan"))
+        transfer_values(TRANSFER.replace("9.0189", "nan"))
+    with pytest.raises(MeasurementError, match="cross_vbe"):
+        transfer_values(TRANSFER.replace("-0.0028664", "inf"))
+
+
+def test_charge_transfer_cross_terms_may_be_of_either_sign():
+    found = transfer_values(TRANSFER.replace("-0.0028664", "0.0028664").replace("0.010309", "-0.010309"))
+    assert (found["cross_vbe"], found["cross_dvbe"]) == pytest.approx((0.0028664, -0.010309))
 
 
 def point_text(rows):

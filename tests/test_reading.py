@@ -9,7 +9,8 @@ from wastherm.trim import two_point_trim, worst_error
 
 CORE = CoreFit(vg0=0.979, vbe_tr=0.6236, eta=4.26, m=1.0, r=1.057, tr=27.0, vbe_residual=0.0, dvbe_residual=0.0)
 RUNS = BlockRuns(tuple((temperature, CORE.vbe(temperature), CORE.dvbe(temperature), 0.0) for temperature in SWEEP),
-                 gain=1e6, alpha=9.0, cint_ratio=10.0, vc=0.0, leak=0.0, cu=24.6e-15)
+                 gain=1e6, alpha=9.0, cint_ratio=10.0, vc=0.0, leak=0.0, cu=24.6e-15, cint_dvbe_ratio=10.0,
+                 cross_vbe=0.0, cross_dvbe=0.0)
 
 
 def test_grid_spans_the_range_in_quarter_degrees():
@@ -33,7 +34,8 @@ def test_trimmed_reading_stays_within_a_count():
 
 def test_small_alpha_bends_the_reading():
     # with alpha = 1 the reference falls with temperature, past the 2 C limit
-    bent = BlockRuns(RUNS.points, gain=1e6, alpha=1.0, cint_ratio=10.0 / 9.0, vc=0.0, leak=0.0, cu=24.6e-15)
+    bent = BlockRuns(RUNS.points, gain=1e6, alpha=1.0, cint_ratio=10.0 / 9.0, vc=0.0, leak=0.0, cu=24.6e-15,
+                     cint_dvbe_ratio=10.0 / 9.0, cross_vbe=0.0, cross_dvbe=0.0)
     points = conversions(bent, CORE)
     assert abs(worst_error(two_point_trim(points), points).error) > 2.0
 

@@ -17,8 +17,11 @@ MODEL = Path("build/model/wastherm_model_run.vvp")
 class ModelParameters:
     """Parameters of the model at one corner and mismatch sample.
 
-    core is the fitted VBE(T) and ΔVBE(T). alpha and cint_ratio are the
-    ΔVBE and integrating capacitors over C_u, gain the OTA's open-loop gain
+    core is the fitted VBE(T) and ΔVBE(T). alpha is the ΔVBE capacitor over
+    C_u, and cint_ratio and cint_dvbe_ratio the integrating capacitance over
+    C_u in a VBE and a ΔVBE transfer. cross_vbe and cross_dvbe are the parts
+    of VBE and ΔVBE, in units of C_u, that the other group's bottom plate
+    adds to a ΔVBE and a VBE transfer. gain is the OTA's open-loop gain
     in V/V, vos the OTA's input offset and vc the comparator's, in volts.
     leak is the mean current into the summing node over a cycle, in
     amperes, and cu the capacitance of C_u, in farads.
@@ -32,12 +35,16 @@ class ModelParameters:
     vc: float
     leak: float
     cu: float
+    cint_dvbe_ratio: float
+    cross_vbe: float
+    cross_dvbe: float
 
     def arguments(self, temperature):
         values = {"temp_c": temperature, "vg0": self.core.vg0, "vbe_tr": self.core.vbe_tr, "eta": self.core.eta,
                   "m": self.core.m, "r": self.core.r, "tr_c": self.core.tr, "tn": self.core.tn, "alpha": self.alpha,
-                  "cint_ratio": self.cint_ratio, "gain": self.gain, "vos": self.vos, "vc": self.vc,
-                  "leak": self.leak, "cu": self.cu}
+                  "cint_ratio": self.cint_ratio, "cint_dvbe_ratio": self.cint_dvbe_ratio,
+                  "cross_vbe": self.cross_vbe, "cross_dvbe": self.cross_dvbe, "gain": self.gain, "vos": self.vos,
+                  "vc": self.vc, "leak": self.leak, "cu": self.cu}
         return {name: finite(value, f"the model parameter {name}") for name, value in values.items()}
 
 

@@ -17,6 +17,8 @@ SWEEP = [float(temperature) for temperature in range(0, 90, 5)]
 COMPARATOR_BENCH = Path("benches/comparator_offset.sp")
 LEAK_BENCH = Path("benches/summing_leak.sp")
 TRANSFER_BENCH = Path("benches/charge_transfer.sp")
+TRANSFER_RATIOS = ("alpha", "cint_ratio", "cint_dvbe_ratio")
+TRANSFER_CROSS = ("cross_vbe", "cross_dvbe")
 COMPARATOR_RETRY = 1e-17
 
 # Core, sampling front end and OTA in unity feedback
@@ -92,8 +94,9 @@ class BlockRuns:
     attached, V_os as the OTA's output less vcm in unity feedback. gain is
     the OTA's open-loop gain at the corner's temperature, vc the
     comparator's offset there. leak is the mean current into the summing
-    node over a cycle there, in amperes. alpha, cint_ratio and cu, the
-    capacitance of C_u, are the charges that the front end transfers.
+    node over a cycle there, in amperes. alpha, the integrating capacitance
+    of each transfer, the cross terms and cu, the capacitance of C_u, are
+    the charges that the front end transfers.
     """
 
     points: tuple
@@ -103,6 +106,9 @@ class BlockRuns:
     vc: float
     leak: float
     cu: float
+    cint_dvbe_ratio: float
+    cross_vbe: float
+    cross_dvbe: float
 
     def core(self):
         return fit_core([(temperature, vbe, dvbe) for temperature, vbe, dvbe, _ in self.points])
@@ -118,7 +124,8 @@ class BlockRuns:
     def parameters(self, temperature, core=None):
         """ModelParameters for a conversion at one temperature."""
         return ModelParameters(core or self.core(), self.alpha, self.cint_ratio, self.gain,
-                               self.offset(temperature), self.vc, self.leak, self.cu)
+                               self.offset(temperature), self.vc, self.leak, self.cu,
+                               self.cint_dvbe_ratio, self.cross_vbe, self.cross_dvbe)
 
 
 # -----------------------------------------------------------------------------
@@ -126,17 +133,18 @@ class BlockRuns:
 # -----------------------------------------------------------------------------
 
 def charge_transfer(corner):
-    """alpha, C_int / C_u and C_u in farads, from the charge-transfer bench of the front end alone."""
+    """The charges that the front end alone transfers, from its charge-transfer bench (see transfer_values)."""
     return transfer_values(simulate(corner, "charge_transfer", deck_lines(TRANSFER_BENCH)))
 
 
 def transfer_values(text):
-    """alpha, C_int / C_u and C_u in farads, from the charge-transfer log."""
-    found = parse_values(text, ["alpha", "cint_ratio", "cu_ff"], "the charge-transfer run")
+    """alpha, both integrating ratios and both cross terms over C_u, and C_u in farads, from the charge-transfer log."""
+    found = parse_values(text, [*TRANSFER_RATIOS, *TRANSFER_CROSS, "cu_ff"], "the charge-transfer run")
     for name, value in found.items():
-        if not finite(value, name) > 0:
+        if not finite(value, name) > 0 and name not in TRANSFER_CROSS:
             raise MeasurementError(f"the charge-transfer run gives {name} = {value:g}")
-    return found["alpha"], found["cint_ratio"], found["cu_ff"] * 1e-15
+    found["cu"] = found.pop("cu_ff") * 1e-15
+    return found
 
 
 def deck_lines(path):
@@ -310,6 +318,6 @@ def block_runs(corner):
         rows = point_rows(simulate(corner, "blocks_power_up", power_up_body(BLOCKS) + POWER_UP_EACH))
         if again := sweep_fault(rows, corner.temp, voltages["v(vbe)"], voltages["v(dvbe)"]):
             raise MeasurementError(f"the power-up runs are not the live core either: {again}")
-    alpha, cint_ratio, cu = charge_transfer(corner)
+    transfer = charge_transfer(corner)
     leak = summing_leak(corner)
-    return BlockRuns(rows, gain, alpha, cint_ratio, comparator_offset(corner), leak, cu), voltages
+    return BlockRuns(rows, gain, vc=comparator_offset(corner), leak=leak, **transfer), voltages
