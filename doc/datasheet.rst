@@ -212,10 +212,10 @@ The real-number model (model/wastherm_model.sv) takes the parameters of the foll
 
 of "Analysis and Design of Analog Integrated Circuits" (Gray, Hurst, Lewis and Meyer), Section 4.4.3. V_os enters the model at the temperature of each conversion, linear between the swept points. The charge balance of a transfer, with the OTA's finite gain A, is
 
-    C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v − C_u·(VBE − V_os) − I_leak·t       (VBE transfer, C_s = C_u)
-    C_int·(1 + 1/A)·v' + (C_s/A)·v' = C_int·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os) − I_leak·t    (ΔVBE transfer, C_s = α·C_u)
+    C_iv·(1 + 1/A)·v' + (C_s/A)·v' = C_iv·(1 + 1/A)·v − C_u·(VBE − V_os) + x_d·C_u·ΔVBE − I_leak·t      (VBE transfer, C_s = C_u)
+    C_id·(1 + 1/A)·v' + (C_s/A)·v' = C_id·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os) + x_v·C_u·VBE − I_leak·t   (ΔVBE transfer, C_s = α·C_u)
 
-where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. The values are those of the trim bench in the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, extracted core, other blocks from their schematics).
+where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. In the drawn array the top plate that is joined to the summing node couples to the bottom plate of the other group, which steps in the same phase 2, so a part x_v of VBE enters each ΔVBE transfer and a part x_d of ΔVBE each VBE transfer. The integrating capacitance C_iv of a VBE transfer and C_id of a ΔVBE transfer differ by the coupling of each top plate to the output. The charge-transfer bench measures all five of α, C_iv/C_u, C_id/C_u, x_v and x_d. The values are those of the trim bench in the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, extracted core, other blocks from their schematics).
 
 +------------+-------------------------------------------+-------------+-------------+-------------+
 | Name       | Parameter                                 | tt          | ss_cold     | ff_hot      |

@@ -21,6 +21,10 @@ TRANSFER_RATIOS = ("alpha", "cint_ratio", "cint_dvbe_ratio")
 TRANSFER_CROSS = ("cross_vbe", "cross_dvbe")
 COMPARATOR_RETRY = 1e-17
 
+# The swing run writes its points to a file of their own, because ngspice's
+# notes on stderr break into its stdout lines in the log.
+SWING_FILE = "ota_swing.txt"
+
 # Core, sampling front end and OTA in unity feedback
 # The front end is held in phase 1 with its reset open, and Vinject closes
 # the loop at DC, so out less vcm is the OTA's input offset as in the
@@ -253,13 +257,17 @@ set out_text = "$&out_op"
 set vbe_text = "$&vbe_op"
 ac dec 1 1 1
 let gain_v = mag(v(out)) / mag(v(inn))
-echo "swing $level $out_text $&gain_v $vbe_text"
+echo "swing $level $out_text $&gain_v $vbe_text" >> {SWING_FILE}
 destroy all
 end
 .endc
 """
-    log = simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
-    return lowest_gain(log, voltages["v(vbe)"], points)
+    lines = corner.folder / SWING_FILE
+    lines.unlink(missing_ok=True)
+    simulate(corner, "ota_swing", BLOCKS + "\n" + nodesets(voltages) + "\n" + control, transient_op=True)
+    if not lines.is_file():
+        raise MeasurementError(f"the swing run wrote no {SWING_FILE}")
+    return lowest_gain(lines.read_text(), voltages["v(vbe)"], points)
 
 
 def lowest_gain(text, vbe, points):
