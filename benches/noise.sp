@@ -79,6 +79,10 @@ rrs   rs    high 10k
 * NMOS switches, which failed without it
 .option rshunt=1e15
 
+* The temperature step of the count slope needs more than the default 50
+* iterations to follow the core on the extracted front end
+.option itl2=1000
+
 .control
 save all
 op
