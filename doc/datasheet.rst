@@ -321,18 +321,18 @@ The noise of a reading is an estimate, because ngspice has no periodic noise ana
 
 The incremental loop weighs every transfer of a conversion equally, so the count follows the mean of the sampled voltages. Noise that changes from cycle to cycle is averaged over the 1024·(1 − μ) transfers of ΔVBE and the 1024·μ transfers of VBE, and its variance falls with their number. Noise slower than 1/(2·10.24 ms) = 48.8 Hz is common to all samples of a conversion and is taken whole. Noise below 1 Hz is left out, because it moves successive readings together as a drift. The wide band of each voltage ends at the noise bandwidth of its sampling capacitor with the on-resistance of its switches. Each transfer takes kT/C twice (sampling and transfer), and the total is referred to the reading through the sensitivity of μ and the count slope at the operating point. The OTA's noise enters each transfer as its offset does, as α·v on a ΔVBE transfer and v on a VBE transfer in units of C_u, and moves the count by that charge over VBE + α·ΔVBE. Its low band therefore moves the count by 1024·α·(VBE + ΔVBE)/(VBE + α·ΔVBE)² per volt, about 5000 counts a volt at tt. Its flicker noise below 1 Hz is a drift after the trim, and is not part of the figures.
 
-The figures are given in the following table, from ``make noise`` of 2026-12-26 at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics.
+The figures are given in the following table, from ``make noise`` of 2026-12-26 at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core and the front end from their extracted layouts and the other blocks from their schematics.
 
 +----------------------------------------------+------------------+
 | Figure                                       | Value            |
 +==============================================+==================+
 | ΔVBE noise, 1 to 48.8 Hz                     | 33.6 µV rms      |
 +----------------------------------------------+------------------+
-| ΔVBE noise, 48.8 Hz to 70.7 MHz              | 365 µV rms       |
+| ΔVBE noise, 48.8 Hz to 70.7 MHz              | 327 µV rms       |
 +----------------------------------------------+------------------+
 | VBE noise, 1 to 48.8 Hz                      | 49.8 µV rms      |
 +----------------------------------------------+------------------+
-| VBE noise, 48.8 Hz to 238.5 MHz              | 509 µV rms       |
+| VBE noise, 48.8 Hz to 238.5 MHz              | 487 µV rms       |
 +----------------------------------------------+------------------+
 | kT/C of one sampling of α·C_u (nine units)   | 136.7 µV rms     |
 +----------------------------------------------+------------------+
@@ -340,17 +340,17 @@ The figures are given in the following table, from ``make noise`` of 2026-12-26 
 +----------------------------------------------+------------------+
 | OTA noise at the summing node, 1 to 48.8 Hz  | 40.1 µV rms      |
 +----------------------------------------------+------------------+
-| OTA noise at the summing node, 48.8 Hz to    | 426 µV rms       |
+| OTA noise at the summing node, 48.8 Hz to    | 382 µV rms       |
 | 238.5 MHz                                    |                  |
 +----------------------------------------------+------------------+
-| The OTA's share of the count noise           | 0.22 counts rms  |
+| The OTA's share of the count noise           | 0.21 counts rms  |
 +----------------------------------------------+------------------+
-| Noise of a 1024-cycle count                  | 0.28 counts rms  |
+| Noise of a 1024-cycle count                  | 0.27 counts rms  |
 +----------------------------------------------+------------------+
 | Noise of one reading                         | 0.19 °C rms      |
 +----------------------------------------------+------------------+
 
-The OTA gives 0.22 counts rms and the core and sampling 0.17 counts rms, and both shares come mostly from their low bands. The OTA's low band of 40 µV is common to the 1024 transfers and moves the count by about 0.19 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
+The OTA gives 0.21 counts rms and the core and sampling 0.17 counts rms, and both shares come mostly from their low bands. The OTA's low band of 40 µV is common to the 1024 transfers and moves the count by about 0.19 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
 
 The quantisation step of a trimmed reading is one count, the trim slope of Section 4.3, and it leaves as much error as the worst errors found there. The noise of one reading is well below it.
 
@@ -553,9 +553,11 @@ The couplings of the extraction that the benches simulate are given in the follo
 The limitations of the present design and its verification are the following:
 
 - The core runs its npn13G2 units below the VBE range of 0.65 to 0.96 V for which the kit states its card valid, by up to 183 mV, so β and the temperature behaviour of VBE are extrapolations of the card. No fix exists within the power limit, and no bench can cover it ("Wastherm PTAT core", Section 5.1, and "Wastherm design review record", finding R10).
-- The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The transistors follow the model's integrator state within the model_residue limit over the 128 transfers that they run (Section 4.1), and the rest of a 1024-cycle conversion is the model's alone.
+- The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The rest of a 1024-cycle conversion beyond the 128 transfers that the transistors run is the model's alone.
+- On the extracted front end the transistors do not follow the model's integrator state within the model_residue limit at ss_cold and at tt and 85 °C (Section 4.1). vcm is still settling at the end of phase 1 there, which the model does not hold, and the row stands in the open items with three recorded attempts (design failure note "vcm tail at the end of phase 1 on the extracted front end").
 - Each mismatch sample of the trim bench is drawn in the bench's own runs with the sample's seed, so its core and offsets have the spread of the other mismatch benches but are not the same draws.
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
+- The charge-transfer bench that gives the model its capacitor figures holds the summing node with an ideal source and biases the vcm generator with a fixed 77 nA, its share of the core's current at tt.
 - Three samples of the 200-sample mismatch record and one of the trim mismatch record have no value (Section 4.4).
 - The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.
