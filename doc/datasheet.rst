@@ -113,7 +113,7 @@ The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13
 
 start must be asserted no earlier than 50 µs after vdda has reached its final value. The slowest start-up of the core takes 9.3 µs after the end of a 10 µs ramp (power_up, ss_cold) and 11.5 µs after a 1 µs ramp (supply-ramp record, ss_cold), so the wait holds more than four times the worst. The clock may run and rst_n may be released during the wait.
 
-The first_conversion bench checks this sequence at tt on the whole circuit (schematic with extracted core): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from ``signoff sim signoff/wastherm.toml first_conversion`` of 2026-12-26.
+The first_conversion bench checks this sequence at tt on the whole circuit (schematic with extracted core and front end): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1.
 
 +---------------------------------------------+-----------+----------+
 | Figure                                      | Limit     | tt       |
@@ -123,7 +123,7 @@ The first_conversion bench checks this sequence at tt on the whole circuit (sche
 +---------------------------------------------+-----------+----------+
 | Count on the pins less the ones of sel      | 0         | 0        |
 +---------------------------------------------+-----------+----------+
-| Integrator state, transistors less model,   | ≤ 0.44 mV | 0.047 mV |
+| Integrator state, transistors less model,   | ≤ 0.44 mV | 0.428 mV |
 | over the 16 transfers                       |           |          |
 +---------------------------------------------+-----------+----------+
 
@@ -145,7 +145,7 @@ The sensor is specified at the three corners of the following table. The logic s
 4.1 Nominal devices
 -------------------
 
-The characteristics with nominal devices are given in the following table. Every figure comes from ``signoff sim signoff/wastherm.toml`` runs of 2026-12-26 on the present circuit, of the bench named in its row at all three corners, and the CI sign-off runs the same benches. The VBE rows are at each corner's own temperature ("Wastherm PTAT core", Sections 4.2 and 5.1). The limits are those of the specification, or the project's own rows where the specification sets none. The transistor conversion runs the first 128 cycles of a conversion, and the model runs the same cycles at the same corner. The integrator state is read at the end of each phase 1 and compared with the model's, steered by the transistors' own decisions.
+The characteristics with nominal devices are given in the following table. Every figure comes from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1 (``.ci/run``), of the bench named in its row at all three corners. The VBE rows are at each corner's own temperature ("Wastherm PTAT core", Sections 4.2 and 5.1). The limits are those of the specification, or the project's own rows where the specification sets none. The transistor conversion runs the first 128 cycles of a conversion, and the model runs the same cycles at the same corner. The integrator state is read at the end of each phase 1 and compared with the model's, steered by the transistors' own decisions.
 
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Parameter                  | Limit     | tt        | ss_cold    | ff_hot    | Bench        | Netlist          |
@@ -163,44 +163,47 @@ The characteristics with nominal devices are given in the following table. Every
 | Start-up after a 10 µs     | ≤ 200 µs  | 15.9 µs   | 18.9 µs    | 15.6 µs   | startup      | extracted core   |
 | supply ramp                |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Start-up injector current  | ≤ 0.5 nA  | 0.0012 nA | 0.00016 nA | 0.012 nA  | convert      | schematic with   |
+| Start-up injector current  | ≤ 0.5 nA  | 0.0012 nA | 0.00017 nA | 0.013 nA  | convert      | schematic with   |
 | during a conversion, worst |           |           |            |           |              | extracted core   |
-| of 0, 27 and 85 °C         |           |           |            |           |              |                  |
+| of 0, 27 and 85 °C         |           |           |            |           |              | and front end    |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Core loop phase margin     | ≥ 45°     | 60.2°     | 61.5°      | 58.0°     | core_loop    | extracted core   |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| OTA phase margin in the    | ≥ 60°     | 77.5°     | 79.4°      | 75.9°     | ota_loop     | schematic with   |
+| OTA phase margin in the    | ≥ 60°     | 85.0°     | 85.8°      | 84.9°     | ota_loop     | schematic with   |
 | transfer phase             |           |           |            |           |              | extracted core   |
+|                            |           |           |            |           |              | and front end    |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| OTA gain over the swing of | ≥ 70 dB   | 74.4 dB   | 74.4 dB    | 72.6 dB   | convert      | schematic with   |
+| OTA gain over the swing of | ≥ 70 dB   | 74.7 dB   | 74.6 dB    | 73.5 dB   | convert      | schematic with   |
 | a conversion and 47 mV     |           |           |            |           |              | extracted core   |
-| beyond, worst of 0, 27 and |           |           |            |           |              |                  |
+| beyond, worst of 0, 27 and |           |           |            |           |              | and front end    |
 | 85 °C                      |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Junction leakage into the  | ≤ 0.2 pA  | 0.077 pA  | 0.076 pA   | 0.080 pA  | summing_leak | schematic with   |
+| Junction leakage into the  | ≤ 0.2 pA  | 0.118 pA  | 0.116 pA   | 0.123 pA  | summing_leak | schematic with   |
 | summing node, worst of 0   |           |           |            |           |              | extracted core   |
-| and 85 °C                  |           |           |            |           |              |                  |
+| and 85 °C                  |           |           |            |           |              | and front end    |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Comparator decision time   | ≤ 500 ns  | 1.07 ns   | 2.57 ns    | 0.64 ns   | comparator   | schematic        |
 | at 1 mV                    |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Clock phase non-overlap    | ≥ 50 ns   | 149 ns    | 253 ns     | 105 ns    | clockgen     | schematic        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Ones of 128 cycles at 27   | ±2 counts | 0         | +1         | 0         | convert      | schematic with   |
-| °C, transistors less model |           |           |            |           |              | extracted core,  |
+| Ones of 128 cycles at 27   | ±2 counts | 0         | 0          | 0         | convert      | schematic with   |
+| °C, transistors less model |           |           |            |           |              | extracted core   |
+|                            |           |           |            |           |              | and front end,   |
 |                            |           |           |            |           |              | and model        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Ones of 128 cycles at 0    | ±2 counts | 0         | 0          | 0         | convert      | schematic with   |
-| and 85 °C, transistors     |           |           |            |           |              | extracted core,  |
-| less model, worst          |           |           |            |           |              | and model        |
+| and 85 °C, transistors     |           |           |            |           |              | extracted core   |
+| less model, worst          |           |           |            |           |              | and front end,   |
+|                            |           |           |            |           |              | and model        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Integrator state,          | ≤ 3.5 mV  | 0.47 mV   | 2.12 mV    | 2.24 mV   | convert      | schematic with   |
-| transistors less model,    |           |           |            |           |              | extracted core,  |
-| over 128 transfers, worst  |           |           |            |           |              | and model        |
-| of 0, 27 and 85 °C         |           |           |            |           |              |                  |
+| Integrator state,          | ≤ 3.5 mV  | 3.62 mV,  | 7.55 mV,   | 2.12 mV   | convert      | schematic with   |
+| transistors less model,    |           | not met   | not met    |           |              | extracted core   |
+| over 128 transfers, worst  |           |           |            |           |              | and front end,   |
+| of 0, 27 and 85 °C         |           |           |            |           |              | and model        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 
-At tt and 27 °C, 128·μ is 56.67, and both the transistors and the model count 57 ones. The mean current into the summing node, which the model takes (Section 4.2), is at most 1.3 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.08 pA.
+At tt and 27 °C, 128·μ is 56.73, and both the transistors and the model count 57 ones. The integrator state follows the model within 2.10 and 2.78 mV at tt and 0 and 27 °C and within 0.89, 2.12 and 1.73 mV at ff_hot and 0, 27 and 85 °C, and misses the limit at tt and 85 °C (3.62 mV) and at ss_cold (3.77, 4.65 and 7.55 mV at 0, 27 and 85 °C), where vcm is still settling at the end of phase 1 (Section 9). The mean current into the summing node, which the model takes (Section 4.2), is at most 1.2 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.12 pA.
 
 4.2 Model parameters
 --------------------
@@ -215,70 +218,77 @@ of "Analysis and Design of Analog Integrated Circuits" (Gray, Hurst, Lewis and M
     C_iv·(1 + 1/A)·v' + (C_s/A)·v' = C_iv·(1 + 1/A)·v − C_u·(VBE − V_os) + x_d·C_u·ΔVBE − I_leak·t      (VBE transfer, C_s = C_u)
     C_id·(1 + 1/A)·v' + (C_s/A)·v' = C_id·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os) + x_v·C_u·VBE − I_leak·t   (ΔVBE transfer, C_s = α·C_u)
 
-where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. In the drawn array the top plate that is joined to the summing node couples to the bottom plate of the other group, which steps in the same phase 2, so a part x_v of VBE enters each ΔVBE transfer and a part x_d of ΔVBE each VBE transfer. The integrating capacitance C_iv of a VBE transfer and C_id of a ΔVBE transfer differ by the coupling of each top plate to the output. The charge-transfer bench measures all five of α, C_iv/C_u, C_id/C_u, x_v and x_d. The values are those of the trim bench in the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, extracted core, other blocks from their schematics).
+where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. In the drawn array the top plate that is joined to the summing node couples to the bottom plate of the other group, which steps in the same phase 2, so a part x_v of VBE enters each ΔVBE transfer and a part x_d of ΔVBE each VBE transfer. The integrating capacitance C_iv of a VBE transfer and C_id of a ΔVBE transfer differ by the coupling of each top plate to the output. The charge-transfer bench measures all five of α, C_iv/C_u, C_id/C_u, x_v and x_d. The values are those of the trim bench in the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1 (``.ci/run``, extracted core and front end, other blocks from their schematics).
 
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| Name       | Parameter                                 | tt          | ss_cold     | ff_hot      |
-+============+===========================================+=============+=============+=============+
-| vg0        | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98089 V   |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| vbe_tr     | VBE(Tr) of Qb at Tr = 27 °C (tr_c)        | 623.60 mV   | 629.01 mV   | 620.29 mV   |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| eta        | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.191       |
-|            | current                                   |             |             |             |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| m          | temperature exponent of the operating     | 1           | 1           | 1           |
-|            | current, which is PTAT                    |             |             |             |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| r          | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0501      |
-|            | at Tr                                     |             |             |             |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| tn         | relative slope of ΔVBE/(kT/q) per kelvin  | 1.69e-4     | 1.68e-4     | 1.75e-4     |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| alpha      | α, ΔVBE capacitor over C_u                | 9           | 9           | 9           |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| cint_ratio | C_int over C_u                            | 10          | 10          | 10          |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| gain       | A, OTA open-loop gain at the corner's     | 7304        | 7640        | 6619        |
-|            | temperature                               |             |             |             |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| vos        | V_os, OTA input offset at the corner's    | +36.2 µV    | +17.3 µV    | +71.0 µV    |
-|            | temperature                               |             |             |             |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| vc         | V_c, comparator offset                    | −0.248 mV   | −0.247 mV   | −0.248 mV   |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| leak       | I_leak, mean current into the summing     | 0.67 pA     | 0.28 pA     | 1.28 pA     |
-|            | node                                      |             |             |             |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-| cu         | C_u at the corner                         | 24.64 fF    | 27.04 fF    | 22.24 fF    |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-|            | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.004 mV    |
-+------------+-------------------------------------------+-------------+-------------+-------------+
-|            | largest ΔVBE fit residual                 | 0.003 mV    | 0.002 mV    | 0.010 mV    |
-+------------+-------------------------------------------+-------------+-------------+-------------+
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| Name              | Parameter                                 | tt          | ss_cold     | ff_hot      |
++===================+===========================================+=============+=============+=============+
+| vg0               | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98100 V   |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| vbe_tr            | VBE(Tr) of Qb at Tr = 27 °C (tr_c)        | 623.60 mV   | 629.01 mV   | 620.29 mV   |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| eta               | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.187       |
+|                   | current                                   |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| m                 | temperature exponent of the operating     | 1           | 1           | 1           |
+|                   | current, which is PTAT                    |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| r                 | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0500      |
+|                   | at Tr                                     |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| tn                | relative slope of ΔVBE/(kT/q) per kelvin  | 1.69e-4     | 1.68e-4     | 1.75e-4     |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| alpha             | α, ΔVBE capacitor over C_u                | 9.0189      | 9.0175      | 9.0209      |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| cint_ratio        | C_iv, C_int over C_u in a VBE transfer    | 10.0165     | 10.0152     | 10.0176     |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| cint_dvbe_ratio   | C_id, C_int over C_u in a ΔVBE transfer   | 10.0235     | 10.0213     | 10.0267     |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| cross_vbe         | x_v, part of VBE in a ΔVBE transfer       | −0.00287    | −0.00259    | −0.00325    |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| cross_dvbe        | x_d, part of ΔVBE in a VBE transfer       | +0.01031    | +0.00939    | +0.01132    |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| gain              | A, OTA open-loop gain at the corner's     | 7303        | 7640        | 6622        |
+|                   | temperature                               |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| vos               | V_os, OTA input offset at the corner's    | +36.2 µV    | +17.3 µV    | +72.2 µV    |
+|                   | temperature                               |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| vc                | V_c, comparator offset                    | −0.248 mV   | −0.247 mV   | −0.248 mV   |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| leak              | I_leak, mean current into the summing     | 0.65 pA     | 0.25 pA     | 1.15 pA     |
+|                   | node                                      |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+| cu                | C_u at the corner, from the charge it     | 24.98 fF    | 27.38 fF    | 22.58 fF    |
+|                   | transfers                                 |             |             |             |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+|                   | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.005 mV    |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
+|                   | largest ΔVBE fit residual                 | 0.003 mV    | 0.002 mV    | 0.010 mV    |
++-------------------+-------------------------------------------+-------------+-------------+-------------+
 
-The slope tn of ΔVBE/(kT/q) comes from the npn13G2 card's emission coefficient, whose own temperature coefficient is 1.5·10⁻⁴ per kelvin, and its reverse Early voltage. With it the fit follows the swept ΔVBE within 0.010 mV. I_leak is nearly flat in temperature, because most of it is the gate current of the switch that is on and of the OTA's input device. The junction leakage of the switches, which rises with temperature, is at most 0.11 pA (Section 4.1).
+The slope tn of ΔVBE/(kT/q) comes from the npn13G2 card's emission coefficient, whose own temperature coefficient is 1.5·10⁻⁴ per kelvin, and its reverse Early voltage. With it the fit follows the swept ΔVBE within 0.010 mV. I_leak is nearly flat in temperature, because most of it is the gate current of the switch that is on and of the OTA's input device. The junction leakage of the switches, which rises with temperature, is at most 0.12 pA (Section 4.1).
 
 4.3 Trimmed reading
 -------------------
 
-The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, model, parameters from the extracted core and the schematics of the other blocks).
+The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1 (``.ci/run``, model, parameters from the extracted core and front end and the schematics of the other blocks).
 
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Figure                             | Limit     | tt        | ss_cold   | ff_hot    |
 +====================================+===========+===========+===========+===========+
-| Worst reading error after trim,    | ±2.0 °C   | +0.48 °C  | +0.58 °C  | +0.54 °C  |
-| 0 to 85 °C                         | (stretch  | at 2.75   | at 32 °C  | at 0.75   |
+| Worst reading error after trim,    | ±2.0 °C   | −0.49 °C  | +0.53 °C  | −0.49 °C  |
+| 0 to 85 °C                         | (stretch  | at 5.75   | at 82 °C  | at 12.5   |
 |                                    | ±1.0 °C)  | °C        |           | °C        |
 +------------------------------------+-----------+-----------+-----------+-----------+
-| Ones count at 0 °C                 |           | 413       | 412       | 414       |
+| Ones count at 0 °C                 |           | 413       | 411       | 414       |
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Ones count at 85 °C                |           | 539       | 536       | 541       |
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Trim slope, one count              |           | 0.677 °C  | 0.684 °C  | 0.670 °C  |
 +------------------------------------+-----------+-----------+-----------+-----------+
 
-Under mismatch, the 12 fixed-seed samples at tt of the same run read within 0.41 to 0.71 °C (worst sample 11). The reading error is shown in the following figure, for each corner and each of the 12 samples.
+Under mismatch, the 12 fixed-seed samples at tt of the same run read within 0.46 to 0.96 °C (worst sample 6). The reading error is shown in the following figure, for each corner and each of the 12 samples.
 
 .. image:: reading_error.png
 
@@ -286,14 +296,14 @@ The ones count rises by about 1.5 counts per kelvin, as shown in the following f
 
 .. image:: ones_count.png
 
-The integrator output of the transistor conversion at tt and 27 °C in the same run (convert bench, schematic with extracted core) is shown in the following figure over its first eight cycles. Each step settles within the clk phase that makes it, and the spikes mark the switch edges.
+The integrator output of the transistor conversion at tt and 27 °C in the same run (convert bench, schematic with extracted core and front end) is shown in the following figure over its first eight cycles. Each step settles within the clk phase that makes it, and the spikes mark the switch edges.
 
 .. image:: integrator.png
 
 4.4 Mismatch
 ------------
 
-The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Two samples of the OTA offset bench and one of the comparator offset bench stalled the solver where the core snaps on and have no value, so those rows hold 198 and 199 samples. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid, and one of its samples (172) has no value.
+The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Two samples of the OTA offset bench and one of the comparator offset bench stalled the solver where the core snaps on and have no value, so those rows hold 198 and 199 samples. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid with the core and the front end extracted, and every sample has a value.
 
 +------------------------------------+----------------------+----------+----------+
 | Figure                             | Range                | Sigma    | Limit    |
@@ -308,10 +318,10 @@ The spread under device mismatch is given in the following table, from 200 fixed
 +------------------------------------+----------------------+----------+----------+
 | Start-up after a 10 µs supply ramp | 15.64 to 16.71 µs    | 0.20 µs  | ≤ 200 µs |
 +------------------------------------+----------------------+----------+----------+
-| Worst reading error after trim,    | 0.37 to 0.94 °C      | 0.10 °C  | ±2.0 °C  |
+| Worst reading error after trim,    | 0.35 to 0.96 °C      | 0.09 °C  | ±2.0 °C  |
 | 0 to 85 °C                         |                      |          |          |
 +------------------------------------+----------------------+----------+----------+
-| Trim slope, one count              | 0.619 to 0.747 °C    | 0.026 °C |          |
+| Trim slope, one count              | 0.607 to 0.739 °C    | 0.024 °C |          |
 +------------------------------------+----------------------+----------+----------+
 
 5. Resolution
@@ -368,14 +378,14 @@ The counts at the trim points and the counts read later must be of the same kind
 6.1 Untrimmed spread
 --------------------
 
-Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch``, model with parameters from the extracted core and the schematics of the other blocks, Section 4.4). The reading spread is the count spread times the typical slope of 0.677 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 11.9 % over the same samples).
+Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch`` of 2026-12-26, model with parameters from the extracted core and front end and the schematics of the other blocks, Section 4.4). The reading spread is the count spread times the typical slope of 0.677 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 11.9 % over the same samples).
 
 +------------------------------------+------------------+----------------+----------------------+
 | Figure                             | Range            | 3σ             | 3σ as reading        |
 +====================================+==================+================+======================+
-| Ones count at 0 °C                 | 336 to 475       | 63.4 counts    | 42.9 °C              |
+| Ones count at 0 °C                 | 364 to 457       | 58.2 counts    | 39.4 °C              |
 +------------------------------------+------------------+----------------+----------------------+
-| Ones count at 85 °C                | 473 to 589       | 51.1 counts    | 34.6 °C              |
+| Ones count at 85 °C                | 496 to 577       | 46.7 counts    | 31.6 °C              |
 +------------------------------------+------------------+----------------+----------------------+
 
 The trim is therefore needed on every part, since 3σ of the untrimmed reading is about 20 times the ±2.0 °C limit.
@@ -383,7 +393,7 @@ The trim is therefore needed on every part, since 3σ of the untrimmed reading i
 6.2 Trim coefficients and storage
 ---------------------------------
 
-The typical coefficients come from the trim bench at tt with nominal devices in the sign-off run of 2026-12-26 on a clean clone (``.ci/run``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table.
+The typical coefficients come from the trim bench at tt with nominal devices in the clean-clone sign-off run of 2026-12-26 on commit 64bb843 (``.ci/run``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table. The run on commit e62afb1, with the extracted front end, gives the same slope.
 
 +------------------------------------+------------------+
 | Coefficient                        | tt               |
@@ -397,7 +407,7 @@ The typical coefficients come from the trim bench at tt with nominal devices in 
 | offset = 10 °C − slope·N10         | −279.79 °C       |
 +------------------------------------+------------------+
 
-The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lies between 87 and 105 counts over the 199 samples of the trim mismatch record that have a value (the trim slope of 0.619 to 0.747 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
+The trim is fixed exactly by its two counts, so they are what is stored. N10 needs 11 bits, as the count port does (0 to 1024). N75 − N10 lies between 88 and 107 counts over the 200 samples of the trim mismatch record (the trim slope of 0.607 to 0.739 °C a count), so 7 bits (up to 127) hold it with room, and the whole trim takes 18 bits. Stored as offset and slope instead, they take about 30 bits to stay within 0.05 °C of the exact line over counts of 0 to 1024 (the slope as a 14-bit fraction, the offset signed in steps of 1/32 °C).
 
 6.3 Accuracy of the trim temperatures
 -------------------------------------
@@ -444,21 +454,22 @@ The trim is the Python module ``wastherm.trim``, whose interface is listed in th
 7. Power
 ========
 
-Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from ``signoff sim`` runs of 2026-12-26 on the present circuit. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
+Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
 
 +----------------------------+----------------+-----------+------------------+------------------+
 | Figure                     | Limit          | Value     | Bench            | Netlist          |
 +============================+================+===========+==================+==================+
-| Mean vdda power during a   | ≤ 6 µW         | 2.40 µW   | convert          | schematic with   |
+| Mean vdda power during a   | ≤ 6 µW         | 2.42 µW   | convert          | schematic with   |
 | conversion                 | (stretch ≤ 3   |           |                  | extracted core   |
-|                            | µW)            |           |                  |                  |
+|                            | µW)            |           |                  | and front end    |
 +----------------------------+----------------+-----------+------------------+------------------+
-| Mean vdda power while idle |                | 2.40 µW   | first_conversion | schematic with   |
+| Mean vdda power while idle |                | 2.42 µW   | first_conversion | schematic with   |
 | with the clock running     |                |           |                  | extracted core   |
+|                            |                |           |                  | and front end    |
 +----------------------------+----------------+-----------+------------------+------------------+
-| Mean vddd power of the     |                | 0.0014 µW | first_conversion | schematic with   |
+| Mean vddd power of the     |                | 0.0016 µW | first_conversion | schematic with   |
 | logic drivers during a     |                |           |                  | extracted core   |
-| conversion                 |                |           |                  |                  |
+| conversion                 |                |           |                  | and front end    |
 +----------------------------+----------------+-----------+------------------+------------------+
 | Mean supply current of the | ≤ 0.2 µA       | 0.144 µA  | clockgen         | schematic        |
 | clock generator            |                |           |                  |                  |
@@ -559,5 +570,5 @@ The limitations of the present design and its verification are the following:
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
 - The charge-transfer bench that gives the model its capacitor figures holds the summing node with an ideal source and biases the vcm generator with a fixed 77 nA, its share of the core's current at tt.
-- Three samples of the 200-sample mismatch record and one of the trim mismatch record have no value (Section 4.4).
+- Three samples of the 200-sample mismatch record have no value (Section 4.4).
 - The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.
