@@ -51,39 +51,34 @@ def test_no_figures_fails():
         figures("Note: Simulation executed from .control section\n")
 
 
-def fake_runs(monkeypatch, tmp_path, failures):
-    """Run powered.run on DECK with the simulator replaced, failing with each of failures in turn."""
-    import wastherm.powered as powered
-
-    class Corner:
-        netlist = tmp_path / "cells.spice"
+def fake_runs(monkeypatch, failures):
+    """run_powered with the simulator replaced, failing with each of failures in turn."""
+    import wastherm.powerup as powerup
 
     bodies = []
 
-    def simulate(corner, name, body):
+    def simulate(corner, name, body, transient_op=False):
         bodies.append((name, body))
         if len(bodies) <= len(failures):
             raise MeasurementError(failures[len(bodies) - 1])
         return "gain_db = 77.2\n"
 
-    monkeypatch.setattr(powered, "Corner", Corner)
-    monkeypatch.setattr(powered, "powered_state", lambda corner, body: {"v(out)": 0.47})
-    monkeypatch.setattr(powered, "simulate", simulate)
-    deck = tmp_path / "bench.sp"
-    deck.write_text(DECK)
-    return powered.run([str(deck)]), bodies
+    monkeypatch.setattr(powerup, "powered_state", lambda corner, body: {"v(out)": 0.47})
+    monkeypatch.setattr(powerup, "simulate", simulate)
+    _, log = powerup.run_powered(None, "bench", bench_body(DECK), control_section(DECK))
+    return figures(log), bodies
 
 
-def test_transient_operating_point_is_rerun_with_gmin_stepping(monkeypatch, tmp_path):
-    found, bodies = fake_runs(monkeypatch, tmp_path, ["ngspice failed on bench (Transient op finished)"])
+def test_transient_operating_point_is_rerun_with_gmin_stepping(monkeypatch):
+    found, bodies = fake_runs(monkeypatch, ["ngspice failed on bench (Transient op finished)"])
     assert found == [("gain_db", 77.2)]
     assert [name for name, _ in bodies] == ["bench", "bench_retry"]
     assert ".option noopiter" not in bodies[0][1] and ".option noopiter" in bodies[1][1]
     assert ".nodeset v(out)=0.47" in bodies[1][1]
 
 
-def test_other_failures_and_a_second_transient_are_not_rerun(monkeypatch, tmp_path):
+def test_other_failures_and_a_second_transient_are_not_rerun(monkeypatch):
     with pytest.raises(MeasurementError, match="Timestep too small"):
-        fake_runs(monkeypatch, tmp_path, ["ngspice failed on bench (Timestep too small)"])
+        fake_runs(monkeypatch, ["ngspice failed on bench (Timestep too small)"])
     with pytest.raises(MeasurementError, match="Transient op"):
-        fake_runs(monkeypatch, tmp_path, ["ngspice failed (Transient op finished)"] * 2)
+        fake_runs(monkeypatch, ["ngspice failed (Transient op finished)"] * 2)

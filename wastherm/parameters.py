@@ -9,7 +9,7 @@ from pathlib import Path
 from .core_fit import fit_core
 from .model import ModelParameters
 from .powered import bench_body
-from .powerup import nodesets, power_up_body, powered_state, run_powered, simulate
+from .powerup import deck_lines, nodesets, power_up_body, powered_state, run_powered, simulate
 from .probes import for_netlist
 from .waveform import MeasurementError, finite, finite_rows, parse_values, read_wrdata
 
@@ -149,12 +149,6 @@ def transfer_values(text):
             raise MeasurementError(f"the charge-transfer run gives {name} = {value:g}")
     found["cu"] = found.pop("cu_ff") * 1e-15
     return found
-
-
-def deck_lines(path):
-    """A whole deck without its title line and its .end, for simulate."""
-    lines = path.read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
 # -----------------------------------------------------------------------------

@@ -6,15 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-from .powerup import Corner, nodesets, powered_state, simulate
+from .powerup import Corner, run_powered
 from .probes import for_netlist
 from .waveform import MeasurementError, figures, report
-
-# From the power-up nodesets, the first Newton iteration on the extracted
-# front end ends for some corners where every gmin and source stepping then
-# fails, and ngspice falls back to a transient, which can leave latches
-# metastable. Starting with gmin stepping reaches the operating point there.
-RETRY = ".option noopiter"
 
 
 def bench_body(text):
@@ -52,17 +46,7 @@ def run(arguments):
     text = deck.read_text()
     if arguments[1:]:
         text = for_netlist(text, corner.netlist.read_text(), arguments[1:])
-    body, control = bench_body(text), control_section(text)
-    voltages = powered_state(corner, body)
-    start = body + "\n" + nodesets(voltages)
-    try:
-        log = simulate(corner, deck.stem, start + "\n" + control)
-    except MeasurementError as error:
-        if "Transient op" not in str(error):
-            raise
-        print(f"note: the operating point of {deck.stem} fell back to a transient; "
-              f"rerun with gmin stepping first ({RETRY})", file=sys.stderr)
-        log = simulate(corner, f"{deck.stem}_retry", start + "\n" + RETRY + "\n" + control)
+    _, log = run_powered(corner, deck.stem, bench_body(text), control_section(text))
     return figures(log)
 
 

@@ -33,6 +33,12 @@ write power_up.raw
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"Unable to open|is not a valid", re.M)
 _TRANSIENT_OP = re.compile(r"Transient op finished", re.M)
+
+# From the power-up nodesets, the first Newton iteration on the extracted
+# front end ends for some corners where every gmin and source stepping then
+# fails, and ngspice falls back to a transient, which can leave latches
+# metastable. Starting with gmin stepping reaches the operating point there.
+OP_RETRY = ".option noopiter"
 _REACHED = re.compile(r"time:\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
 
 # seconds between progress lines of a long run
@@ -154,6 +160,25 @@ def powered_state(corner, body):
 
 
 def run_powered(corner, name, body, control, transient_op=False):
-    """The power-up state, and the log of the body run from it with its own control section."""
+    """The power-up state, and the log of the body run from it with its own control section.
+
+    A run whose operating point fell back to a transient is run once more
+    with gmin stepping first (OP_RETRY).
+    """
     voltages = powered_state(corner, body)
-    return voltages, simulate(corner, name, body + "\n" + nodesets(voltages) + "\n" + control, transient_op=transient_op)
+    start = body + "\n" + nodesets(voltages)
+    try:
+        return voltages, simulate(corner, name, start + "\n" + control, transient_op=transient_op)
+    except MeasurementError as error:
+        if "Transient op" not in str(error):
+            raise
+        print(f"note: the operating point of {name} fell back to a transient; rerun with gmin stepping first ({OP_RETRY})",
+              file=sys.stderr)
+        return voltages, simulate(corner, f"{name}_retry", start + "\n" + OP_RETRY + "\n" + control,
+                                  transient_op=transient_op)
+
+
+def deck_lines(path):
+    """A whole deck without its title line and its .end, for simulate."""
+    lines = Path(path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")

@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from .powerup import Corner, simulate
+from .powerup import Corner, deck_lines, simulate
 from .waveform import MeasurementError, figures, report
 
 _PROBE = re.compile(r"@(\w)\.(x\w+)\.(x\w+)\.", re.I)
@@ -121,9 +121,7 @@ def run(arguments):
     if not deck.is_file():
         raise MeasurementError(f"{deck}: no such deck")
     corner = Corner()
-    lines = deck.read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines if line.strip().lower() != ".end")
-    return figures(simulate(corner, "run", for_netlist(body, corner.netlist.read_text(), arguments[1:])))
+    return figures(simulate(corner, "run", for_netlist(deck_lines(deck), corner.netlist.read_text(), arguments[1:])))
 
 
 def main(arguments=sys.argv[1:]):
