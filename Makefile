@@ -56,15 +56,21 @@ $(MODEL): model/wastherm_model_run.sv model/wastherm_model.sv $(RTL)
 # ------------------------------------------------------------------------------
 
 KLAYOUT_ENV   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes its preprocessed modules to $TMPDIR under
+# fixed names and deletes them after loading, so two KLayout runs at once (the
+# fault builds run side by side) delete each other's files. Each run gets its
+# own TMPDIR.
+KLAYOUT_RUN   = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r $(1); \
+		st=$$?; rm -rf $$tmp; exit $$st
 
 gds: build/gds/ptat_core.gds build/gds/sc_frontend.gds
 
 build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT_ENV) klayout -zz -r $<
+	$(call KLAYOUT_RUN,$<)
 
 layout-plot: gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py
+	$(call KLAYOUT_RUN,layout/plot.py)
 
 # ------------------------------------------------------------------------------
 # Runs
