@@ -11,21 +11,8 @@ vinp inp 0 dc 0.49 ac 1
 * Core bias replicas
 * ------------------------------------------------------------------------------
 
-* Reference branch current, cascode-bias diode current and diverted collector
-* current of the core, in nA. They are the means over 280 to 300 us of a
-* transient of the extracted core alone, powered up by a 10 us supply ramp,
-* with a 2u/4u PMOS diode on ibias and copies of the reference branch and of
-* the diode with their drains held at vbp and vcp, run at each corner:
-*
-*   corner    reference  vcp diode  diverted
-*   tt          206.9       66.3      206.9
-*   ss_cold     171.4       50.6      171.4
-*   ff_hot      273.3       58.4      273.2
-*
-* Each corner has its own supply, so the supply selects the corner's row.
-.param iref = {vdd < 1.14 ? 171.4n : (vdd > 1.26 ? 273.3n : 206.9n)}
-.param icas = {vdd < 1.14 ? 50.6n  : (vdd > 1.26 ? 58.4n  : 66.3n)}
-.param idiv = {vdd < 1.14 ? 171.4n : (vdd > 1.26 ? 273.2n : 206.9n)}
+* The core's currents at the corner (iref, icas, idiv) are parameters of the
+* corners in the OTA's configuration.
 
 * reference branch, two halves of mirror and cascode
 xmrm1 nr1 vbp vdda vdda sg13_lv_pmos w=0.5u l=1.08u
