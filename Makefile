@@ -63,7 +63,7 @@ KLAYOUT_ENV   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN   = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r $(1); \
 		st=$$?; rm -rf $$tmp; exit $$st
 
-gds: build/gds/ptat_core.gds build/gds/sc_frontend.gds
+gds: build/gds/ptat_core.gds build/gds/sc_frontend.gds build/gds/comparator.gds
 
 build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)

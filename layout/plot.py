@@ -14,7 +14,7 @@ SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "50/0", "67/0", "126/0", "134/0", 
 # picture width in pixels, height from the cell's aspect
 WIDTH = 1200
 
-for cell in ("ptat_core", "sc_frontend"):
+for cell in ("ptat_core", "sc_frontend", "comparator"):
     view = lay.LayoutView()
     view.load_layout(f"build/gds/{cell}.gds", False)
     view.load_layer_props(PROPERTIES)
