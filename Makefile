@@ -170,7 +170,7 @@ mismatch: all
 	    --out $(SWEEPS)/mismatch > $(SWEEPS)/mismatch.log 2>&1 || true
 	$(PYTHON) -m wastherm.record mismatch --config signoff/wastherm.toml --folder $(SWEEPS)/mismatch/spec \
 	    --figure startup_mismatch.vbe_mv --figure startup_mismatch.dvbe_mv \
-	    --title "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C (core from its extracted layout, other blocks from their schematics)" --command "make mismatch" \
+	    --title "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C (core, front end, OTA and comparator from their extracted layouts)" --command "make mismatch" \
 	    --out records/mismatch.txt mismatch=$(SWEEPS)/mismatch.log
 
 trim_mismatch: all
@@ -180,7 +180,7 @@ trim_mismatch: all
 	$(PYTHON) -m wastherm.record mismatch --config signoff/wastherm.toml --folder $(SWEEPS)/trim_mismatch/spec \
 	    --figure trim.error_signed_c --figure trim.step_c --figure trim.count_0c --figure trim.count_85c \
 	    --figure trim.vos --figure trim.vc --figure trim.r \
-	    --title "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V (core and front end from their extracted layouts, other blocks from their schematics)" \
+	    --title "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V (core, front end, OTA and comparator from their extracted layouts)" \
 	    --command "make trim_mismatch" \
 	    --note "Every sample fits the model's parameters to its own block runs, trims at 10 and 75 C and reads 0 to 85 C on a 0.25 C grid." \
 	    --out records/trim_mismatch.txt mismatch=$(SWEEPS)/trim_mismatch.log
@@ -191,7 +191,7 @@ noise: all
 	signoff sim sweeps/noise.toml noise --corner tt -j 1 \
 	    --out $(SWEEPS)/noise > $(SWEEPS)/noise.log 2>&1 || true
 	$(PYTHON) -m wastherm.record noise --out records/noise.txt \
-	    --title "Noise estimate at tt, 1.2 V and 27 C (core and front end from their extracted layouts, other blocks from their schematics)" \
+	    --title "Noise estimate at tt, 1.2 V and 27 C (core, front end, OTA and comparator from their extracted layouts)" \
 	    --command "make noise" \
 	    --note "ngspice has no periodic noise analysis, so the noise figures are estimates from .noise at the static operating point of each phase." \
 	    --note "kT/C is computed from the capacitance of the kit's cap_cmim at this corner." \

@@ -46,17 +46,15 @@ XDRST vddd vssa rst_logic rst_drive logic_driver
 * Wire loads
 * Estimated for a floorplan of about 150 um by 150 um at 0.1 fF/um: analog
 * nets that cross it 5 fF, phase nets 3 fF, nets between neighbours 2 fF.
-* The summing node, vcm and the phase lines carry the extracted wiring of
-* the drawn front end instead, and their runs to the clock generator, the
-* OTA and the comparator are left out until the macro is assembled.
+* The summing node, vcm, the OTA output, the phase lines, the strobe and q
+* carry the extracted wiring of the drawn front end, OTA and comparator
+* instead, and their runs between blocks are left out until the macro is
+* assembled.
 XW1  vbe    vssa cparasitic c=5f
 XW2  dvbe   vssa cparasitic c=5f
 XW3  vbp    vssa cparasitic c=5f
 XW4  vcp    vssa cparasitic c=5f
 XW5  ibias  vssa cparasitic c=5f
-XW8  out    vssa cparasitic c=5f
-XW9  strobe vssa cparasitic c=3f
-XW10 q      vssa cparasitic c=2f
 XW23 sel_drive vssa cparasitic c=3f
 XW24 rst_drive vssa cparasitic c=3f
 XW25 clk    vssa cparasitic c=5f
