@@ -25,7 +25,7 @@ The blocks are connected as follows.
                  +------ wastherm_ctrl (SystemVerilog) <--+
                          count[10:0], done, busy
 
-The PTAT core and the front end are drawn and simulated from their extracted layouts. The OTA, comparator and clock generator are simulated as transistors from their schematics, and the controller runs through the stock OpenROAD flow.
+The PTAT core, the front end, the OTA and the comparator are drawn and simulated from their extracted layouts. The clock generator is simulated as transistors from its schematic, and the controller runs through the stock OpenROAD flow.
 
 2. Ports
 ========
@@ -303,7 +303,7 @@ The integrator output of the transistor conversion at tt and 27 °C in the same 
 4.4 Mismatch
 ------------
 
-The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core from its extracted layout and the other blocks from their schematics. Two samples of the OTA offset bench and one of the comparator offset bench stalled the solver where the core snaps on and have no value, so those rows hold 198 and 199 samples. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid with the core and the front end extracted, and every sample has a value.
+The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core, the front end, the OTA and the comparator from their extracted layouts, and every sample of every bench has a value. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid with the core and the front end extracted, and every sample has a value.
 
 +------------------------------------+----------------------+----------+----------+
 | Figure                             | Range                | Sigma    | Limit    |
@@ -312,9 +312,9 @@ The spread under device mismatch is given in the following table, from 200 fixed
 +------------------------------------+----------------------+----------+----------+
 | ΔVBE                               | 46.87 to 69.28 mV    | 2.95 mV  |          |
 +------------------------------------+----------------------+----------+----------+
-| OTA input offset                   | −7.21 to +8.11 mV    | 3.11 mV  | ±17 mV   |
+| OTA input offset                   | −6.54 to +7.15 mV    | 2.57 mV  | ±17 mV   |
 +------------------------------------+----------------------+----------+----------+
-| Comparator offset                  | −13.25 to +15.75 mV  | 5.24 mV  | ±18 mV   |
+| Comparator offset                  | −12.75 to +13.25 mV  | 4.89 mV  | ±18 mV   |
 +------------------------------------+----------------------+----------+----------+
 | Start-up after a 10 µs supply ramp | 15.64 to 16.71 µs    | 0.20 µs  | ≤ 200 µs |
 +------------------------------------+----------------------+----------+----------+
@@ -331,36 +331,36 @@ The noise of a reading is an estimate, because ngspice has no periodic noise ana
 
 The incremental loop weighs every transfer of a conversion equally, so the count follows the mean of the sampled voltages. Noise that changes from cycle to cycle is averaged over the 1024·(1 − μ) transfers of ΔVBE and the 1024·μ transfers of VBE, and its variance falls with their number. Noise slower than 1/(2·10.24 ms) = 48.8 Hz is common to all samples of a conversion and is taken whole. Noise below 1 Hz is left out, because it moves successive readings together as a drift. The wide band of each voltage ends at the noise bandwidth of its sampling capacitor with the on-resistance of its switches. Each transfer takes kT/C twice (sampling and transfer), and the total is referred to the reading through the sensitivity of μ and the count slope at the operating point. The OTA's noise enters each transfer as its offset does, as α·v on a ΔVBE transfer and v on a VBE transfer in units of C_u, and moves the count by that charge over VBE + α·ΔVBE. Its low band therefore moves the count by 1024·α·(VBE + ΔVBE)/(VBE + α·ΔVBE)² per volt, about 5000 counts a volt at tt. Its flicker noise below 1 Hz is a drift after the trim, and is not part of the figures.
 
-The figures are given in the following table, from ``make noise`` of 2026-12-26 at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core and the front end from their extracted layouts and the other blocks from their schematics.
+The figures are given in the following table, from ``make noise`` of 2026-12-26 at tt, 1.2 V and 27 °C ("Noise estimate at tt, 1.2 V and 27 C"), with the core, the front end, the OTA and the comparator from their extracted layouts.
 
 +----------------------------------------------+------------------+
 | Figure                                       | Value            |
 +==============================================+==================+
 | ΔVBE noise, 1 to 48.8 Hz                     | 33.6 µV rms      |
 +----------------------------------------------+------------------+
-| ΔVBE noise, 48.8 Hz to 70.7 MHz              | 327 µV rms       |
+| ΔVBE noise, 48.8 Hz to 70.7 MHz              | 325 µV rms       |
 +----------------------------------------------+------------------+
 | VBE noise, 1 to 48.8 Hz                      | 49.8 µV rms      |
 +----------------------------------------------+------------------+
-| VBE noise, 48.8 Hz to 238.5 MHz              | 487 µV rms       |
+| VBE noise, 48.8 Hz to 238.5 MHz              | 484 µV rms       |
 +----------------------------------------------+------------------+
 | kT/C of one sampling of α·C_u (nine units)   | 136.7 µV rms     |
 +----------------------------------------------+------------------+
 | kT/C of one sampling of C_u (24.64 fF)       | 410.1 µV rms     |
 +----------------------------------------------+------------------+
-| OTA noise at the summing node, 1 to 48.8 Hz  | 40.1 µV rms      |
+| OTA noise at the summing node, 1 to 48.8 Hz  | 34.0 µV rms      |
 +----------------------------------------------+------------------+
-| OTA noise at the summing node, 48.8 Hz to    | 382 µV rms       |
+| OTA noise at the summing node, 48.8 Hz to    | 392 µV rms       |
 | 238.5 MHz                                    |                  |
 +----------------------------------------------+------------------+
-| The OTA's share of the count noise           | 0.21 counts rms  |
+| The OTA's share of the count noise           | 0.19 counts rms  |
 +----------------------------------------------+------------------+
-| Noise of a 1024-cycle count                  | 0.27 counts rms  |
+| Noise of a 1024-cycle count                  | 0.25 counts rms  |
 +----------------------------------------------+------------------+
-| Noise of one reading                         | 0.19 °C rms      |
+| Noise of one reading                         | 0.17 °C rms      |
 +----------------------------------------------+------------------+
 
-The OTA gives 0.21 counts rms and the core and sampling 0.17 counts rms, and both shares come mostly from their low bands. The OTA's low band of 40 µV is common to the 1024 transfers and moves the count by about 0.19 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
+The OTA gives 0.19 counts rms and the core and sampling 0.17 counts rms, and both shares come mostly from their low bands. The OTA's low band of 34 µV is common to the 1024 transfers and moves the count by about 0.17 counts. Of the core's share, nearly all came from the flicker noise of the mirror's two output devices (1 µm by 1 µm), which set the ratio of the collector currents of Qa and Qb, in a hand run of the same bench at tt with the noise of each device listed. The wide-band noise of vcm, against which the top plates sample and give up their charge, is not included. Comparator noise, like the comparator's offset, reaches the count only once, through the final state of the integrator ("Wastherm offset and start-up budget", Section 2).
 
 The quantisation step of a trimmed reading is one count, the trim slope of Section 4.3, and it leaves as much error as the worst errors found there. The noise of one reading is well below it.
 
@@ -478,7 +478,7 @@ Power is specified at tt, 1.2 V and 27 °C, and is given in the following table 
 8. Layout and area
 ==================
 
-The drawn blocks are each a leaf cell written by a klayout.db script of the project, which places the kit's SG13_dev PCells one at a time and draws every wire itself. ``make gds`` writes their GDS, and ``make layout-plot`` draws the pictures of this section. Each is simulated from its extraction (capacitance only) in every bench that holds it. The controller takes 3756 µm² of standard cells at 35 % utilization in the stock OpenROAD flow. The OTA, comparator and clock generator are not drawn yet, so the area of the whole IP is not given.
+The drawn blocks are each a leaf cell written by a klayout.db script of the project, which places the kit's SG13_dev PCells one at a time and draws every wire itself. ``make gds`` writes their GDS, and ``make layout-plot`` draws the pictures of this section. Each is simulated from its extraction (capacitance only) in every bench that holds it. The controller takes 3756 µm² of standard cells at 35 % utilization in the stock OpenROAD flow. The clock generator is not drawn yet and the blocks are not yet assembled, so the area of the whole IP is not given. The drawn blocks take 10302, 8510, 2491 and 266 µm² (core, front end, OTA and comparator).
 
 8.1 PTAT core
 -------------
@@ -558,6 +558,69 @@ The couplings of the extraction that the benches simulate are given in the follo
 | inn to vssa                                  | 40.3 fF     |
 +----------------------------------------------+-------------+
 
+8.3 OTA
+-------
+
+The OTA measures 59.5 µm by 41.7 µm, and signoff gives its area as 2491 µm². The kit's KLayout deck finds no error in it and signoff's LVS matches it to the schematic, in the sign-off of its own configuration (signoff/ota.toml) of 2026-12-26 on commit b41b493. A ptap1 ring at vssa surrounds the block, with a substrate rung across each band of NMOS rows, so no N+ active lies farther than 20 µm from a tie.
+
+.. image:: ota_layout.png
+   :width: 100%
+
+The input pair lies at the south edge in an n-well of its own, tied to the common source. Each input device is split into two fingers of 4 µm by 2 µm in the order D A B B A D, all in the same orientation, where the dummies D have every terminal at the common source. The 10 µm by 10 µm compensation capacitor lies east of the pair, next to the out pin. Above them lie the folding row (the folding cascodes and the bias legs) and the sink row, with the PMOS row of loads, load cascodes and bias mirrors at the north edge in the vdda well. Every matched pair (the sinks, the NMOS and PMOS cascodes and the PMOS loads) is split into halves and placed A B B A in its row, beside its own bias leg. Each pair of rows is wired on a shared Metal3 channel, and the nets that leave a channel run on Metal4. The summing node inn takes the lowest track of the input channel, and its extracted couplings are 0.24 fF to out and 1.06 fF to inp.
+
+The open-loop gain bench (benches/ota_gain.sp) runs the extracted OTA alone, biased by replicas of the core's mirror fed with the core's currents at each corner, with its DC loop closed through 1 MΩ and 1 F, so that out sits at inp = 0.49 V. The gain at 0.1 Hz in the sign-off above is given in the following table.
+
++--------------------------+-----------+-----------+-----------+
+| Figure                   | tt        | ss_cold   | ff_hot    |
++==========================+===========+===========+===========+
+| Open-loop gain (≥ 70 dB) | 77.3 dB   | 78.4 dB   | 74.8 dB   |
++--------------------------+-----------+-----------+-----------+
+| Unity-gain frequency     | 1.93 MHz  | 1.63 MHz  | 2.28 MHz  |
++--------------------------+-----------+-----------+-----------+
+
+The ports lie on the block's edges as given in the following table (positions in µm from the lower left corner).
+
++------------------+---------------------------+---------+
+| Port             | Place                     | Layer   |
++==================+===========================+=========+
+| inp, inn, out    | south, x 3.6, 4.4 and 5.4 | Metal4  |
++------------------+---------------------------+---------+
+| vbp, vcp, ibias  | north, x 11.6, 12.4 and   | Metal4  |
+|                  | 13.2                      |         |
++------------------+---------------------------+---------+
+| vssa             | south ring, (29.77, 0.39) | Metal1  |
++------------------+---------------------------+---------+
+| vdda             | north, (29.77, 39.16)     | Metal1  |
++------------------+---------------------------+---------+
+
+8.4 Comparator
+--------------
+
+The comparator measures 22.95 µm by 11.6 µm, and signoff gives its area as 266 µm². The kit's KLayout deck finds no error in it and signoff's LVS matches it to the schematic, in the sign-off of its own configuration (signoff/comparator.toml) of 2026-12-26 on commit b41b493. It is drawn about a centre line, which runs west to east through the inputs, and the planted fault of that configuration, one input finger without its gate contact, fails LVS there.
+
+.. image:: comparator_layout.png
+   :width: 100%
+
+The input pair is a cross-quad of 1 µm by 0.5 µm fingers in two rows, with a shorted dummy at each end of both rows, and the tail lies on the centre line. The cross-coupled pairs, the precharge devices and the latch buffers of either side are exact mirror images. Where latch_p crosses latch_n, drain_p crosses drain_n or inp crosses inn, each net passes under the other once, between shield lines at a supply, so the extracted couplings of the two halves agree within 0.01 fF. In the extraction 0.01 fF more on one latch node moves the trip point by about 0.15 mV. strobe_b reaches the tail and the precharge gates on two spines at the outer edges, so it loads both halves alike. The strobe inverter and the SR latch lie at the east end.
+
+The decision time of the comparator bench (benches/comparator.sp) on the extracted comparator alone, at 1 mV, is 1.71, 4.34 and 1.03 ns at tt, ss_cold and ff_hot in the sign-off above, against 500 ns, and q follows the sign of the input at every corner.
+
+The ports lie on the block's edges as given in the following table (positions in µm from the lower left corner).
+
++------------------+---------------------------+---------+
+| Port             | Place                     | Layer   |
++==================+===========================+=========+
+| inp, inn         | west, (0.1, 3.75) and     | Metal2  |
+|                  | (0.1, 7.85)               |         |
++------------------+---------------------------+---------+
+| qb, strobe, q    | east, y 4.65, 5.55 and    | Metal2  |
+|                  | 6.95                      |         |
++------------------+---------------------------+---------+
+| vdda             | rails at x 0.8 and 22.15  | Metal1  |
++------------------+---------------------------+---------+
+| vssa             | rail at x 17.45           | Metal1  |
++------------------+---------------------------+---------+
+
 9. Limitations
 ==============
 
@@ -570,5 +633,4 @@ The limitations of the present design and its verification are the following:
 - The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
 - The charge-transfer bench that gives the model its capacitor figures holds the summing node with an ideal source and biases the vcm generator with a fixed 77 nA, its share of the core's current at tt.
-- Three samples of the 200-sample mismatch record have no value (Section 4.4).
 - The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.

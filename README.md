@@ -52,13 +52,13 @@ Each block is one file, listed in the following table. The analog blocks are han
 | Logic testbenches | benches/logic_tb.sv, benches/logic_reset_tb.sv | self-checking conversions of the model and the controller's reset test with unknown inputs, in Icarus Verilog |
 | Measurement | wastherm/ | Python package that turns simulation output into figures, with pytest tests in tests/ |
 
-The drawn PTAT core and front end are written by layout/ptat_core.py and layout/sc_frontend.py, klayout.db scripts that place the kit's SG13_dev PCells and draw their wires. `make gds` runs them and writes build/gds/, which is built from source and never committed.
+The drawn PTAT core, front end, OTA and comparator are written by layout/ptat_core.py, layout/sc_frontend.py, layout/ota.py and layout/comparator.py, klayout.db scripts that place the kit's SG13_dev PCells and draw their wires. `make gds` runs them and writes build/gds/, which is built from source and never committed.
 
 The documents are listed in the following table.
 
 | Document | Content |
 |---|---|
-| doc/datasheet.rst | sensor datasheet: ports, conversion timing, characteristics at each corner, noise estimate, trim, power, layout of the front end, area, limitations |
+| doc/datasheet.rst | sensor datasheet: ports, conversion timing, characteristics at each corner, noise estimate, trim, power, layout of the drawn blocks, area, limitations |
 | doc/ptat_core.rst | PTAT core datasheet: design, split factor, performance, limitations, layout |
 | doc/error_budget.rst | offset and start-up budget, from which the mismatch rows take their limits |
 | doc/design_review.rst | findings of the design reviews (R1 to R26), with fix and covering bench |
@@ -88,7 +88,7 @@ Both of the main commands build what they need first: the Python environment und
 
 ## 4. Results
 
-The PTAT core and the front end are simulated from their drawn layouts, extracted with capacitance only, in every bench that holds them. The OTA, comparator and clock generator are simulated as transistors from their schematics. Every figure is given once, in the datasheet (doc/datasheet.rst), with the run, bench and netlist that made it, and the following table shows where.
+The PTAT core, the front end, the OTA and the comparator are simulated from their drawn layouts, extracted with capacitance only, in every bench that holds them. The clock generator is simulated as transistors from its schematic. Every figure is given once, in the datasheet (doc/datasheet.rst), with the run, bench and netlist that made it, and the following table shows where.
 
 | Rows | Datasheet section |
 |---|---|
@@ -101,8 +101,10 @@ The PTAT core and the front end are simulated from their drawn layouts, extracte
 | power, power_stretch, clockgen_current | 7 Power |
 | logic_conversion, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 3.1 Conversion sequence |
 | frontend_alpha and the front end's latch-up and wide-metal rows (signoff/sc_frontend.toml) | 8.2 Front end |
+| ota_open_loop_gain and the OTA's latch-up and wide-metal rows (signoff/ota.toml) | 8.3 OTA |
+| comparator_decision_time, comparator_polarity and the comparator's latch-up and wide-metal rows (signoff/comparator.toml) | 8.4 Comparator |
 
-Every configuration in signoff/ (the sensor, the drawn core and the drawn front end) is judged by `signoff run` in CI, whose last line is the verdict. What is not met stands in signoff/pending (Section 5). On the extracted front end, model_residue is not met at ss_cold and at tt and 85 °C, so the sensor's configuration ends SIGNOFF OPEN, which is not signed off.
+Every configuration in signoff/ (the sensor and the drawn core, front end, OTA and comparator) is judged by `signoff run` in CI, whose last line is the verdict. What is not met stands in signoff/pending (Section 5). On the extracted front end, model_residue is not met at ss_cold and at tt and 85 °C, so the sensor's configuration ends SIGNOFF OPEN, which is not signed off.
 
 ## 5. Open items
 
