@@ -52,6 +52,14 @@ vinject probe summing dc 0 ac 0
 vsense  probe gate    dc 0
 iinject 0 probe dc 0 ac 0
 
+* With the comparator extracted, the operating points of the AC runs after
+* the first fall back to a transient at tt, where the comparator's tail
+* floats between off devices. A shunt of 1 TOhm on every node gives it a DC
+* path. It takes 0.7 dB off the loop gain at 1 Hz, far below crossover, and
+* the margins at tt stay within 0.1 degree of those that the schematic
+* comparator gives without it.
+.option rshunt=1e12
+
 .control
 save summing probe gate out vinject#branch vsense#branch vddota#branch
 op
