@@ -113,7 +113,7 @@ The controller (CYCLES = 1024) goes through the stock OpenROAD flow for ihp-sg13
 
 start must be asserted no earlier than 50 µs after vdda has reached its final value. The slowest start-up of the core takes 9.3 µs after the end of a 10 µs ramp (power_up, ss_cold) and 11.5 µs after a 1 µs ramp (supply-ramp record, ss_cold), so the wait holds more than four times the worst. The clock may run and rst_n may be released during the wait.
 
-The first_conversion bench checks this sequence at tt on the whole circuit (schematic with extracted core and front end): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1.
+The first_conversion bench checks this sequence at tt on the whole circuit (core, front end, OTA and comparator extracted, clock generator from its schematic): the supplies ramp over 10 µs, clk runs from time zero, rst_n is released at 12.5 µs and start is asserted at 60 µs, with the co-simulated controller built for 16 cycles. Its figures are given in the following table, from the sign-off run of signoff/wastherm.toml of 2026-12-26 on commit 0ac0b49 (``signoff run`` in the working tree).
 
 +---------------------------------------------+-----------+----------+
 | Figure                                      | Limit     | tt       |
@@ -123,7 +123,7 @@ The first_conversion bench checks this sequence at tt on the whole circuit (sche
 +---------------------------------------------+-----------+----------+
 | Count on the pins less the ones of sel      | 0         | 0        |
 +---------------------------------------------+-----------+----------+
-| Integrator state, transistors less model,   | ≤ 0.44 mV | 0.428 mV |
+| Integrator state, transistors less model,   | ≤ 0.44 mV | 0.421 mV |
 | over the 16 transfers                       |           |          |
 +---------------------------------------------+-----------+----------+
 
@@ -145,7 +145,7 @@ The sensor is specified at the three corners of the following table. The logic s
 4.1 Nominal devices
 -------------------
 
-The characteristics with nominal devices are given in the following table. Every figure comes from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1 (``.ci/run``), of the bench named in its row at all three corners. The VBE rows are at each corner's own temperature ("Wastherm PTAT core", Sections 4.2 and 5.1). The limits are those of the specification, or the project's own rows where the specification sets none. The transistor conversion runs the first 128 cycles of a conversion, and the model runs the same cycles at the same corner. The integrator state is read at the end of each phase 1 and compared with the model's, steered by the transistors' own decisions.
+The characteristics with nominal devices are given in the following table. Every figure comes from the sign-off run of signoff/wastherm.toml of 2026-12-26 on commit 0ac0b49 (``signoff run`` in the working tree), of the bench named in its row at all three corners, except the OTA phase margin. That run's ota_loop bench found no operating point at tt, and the margins come from ``signoff sim`` runs of ota_loop at each corner with the 1 TΩ node shunt that was added then (design failure note "OTA loop operating point with the comparator extracted"). In the Netlist column, four blocks extracted means the core, the front end, the OTA and the comparator from their extracted layouts, with the clock generator from its schematic. The VBE rows are at each corner's own temperature ("Wastherm PTAT core", Sections 4.2 and 5.1). The limits are those of the specification, or the project's own rows where the specification sets none. The transistor conversion runs the first 128 cycles of a conversion, and the model runs the same cycles at the same corner. The integrator state is read at the end of each phase 1 and compared with the model's, steered by the transistors' own decisions.
 
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Parameter                  | Limit     | tt        | ss_cold    | ff_hot    | Bench        | Netlist          |
@@ -163,47 +163,46 @@ The characteristics with nominal devices are given in the following table. Every
 | Start-up after a 10 µs     | ≤ 200 µs  | 15.9 µs   | 18.9 µs    | 15.6 µs   | startup      | extracted core   |
 | supply ramp                |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Start-up injector current  | ≤ 0.5 nA  | 0.0012 nA | 0.00017 nA | 0.013 nA  | convert      | schematic with   |
-| during a conversion, worst |           |           |            |           |              | extracted core   |
-| of 0, 27 and 85 °C         |           |           |            |           |              | and front end    |
+| Start-up injector current  | ≤ 0.5 nA  | 0.0012 nA | 0.00017 nA | 0.012 nA  | convert      | four blocks      |
+| during a conversion, worst |           |           |            |           |              | extracted        |
+| of 0, 27 and 85 °C         |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Core loop phase margin     | ≥ 45°     | 60.2°     | 61.5°      | 58.0°     | core_loop    | extracted core   |
+| Core loop phase margin     | ≥ 45°     | 67.6°     | 69.0°      | 65.2°     | core_loop    | extracted core   |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| OTA phase margin in the    | ≥ 60°     | 85.0°     | 85.8°      | 84.9°     | ota_loop     | schematic with   |
-| transfer phase             |           |           |            |           |              | extracted core   |
-|                            |           |           |            |           |              | and front end    |
+| OTA phase margin in the    | ≥ 60°     | 78.4°     | 76.6°      | 80.2°     | ota_loop     | core, front end, |
+| transfer phase             |           |           |            |           |              | OTA and          |
+|                            |           |           |            |           |              | comparator       |
+|                            |           |           |            |           |              | extracted        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| OTA gain over the swing of | ≥ 70 dB   | 74.7 dB   | 74.6 dB    | 73.5 dB   | convert      | schematic with   |
-| a conversion and 47 mV     |           |           |            |           |              | extracted core   |
-| beyond, worst of 0, 27 and |           |           |            |           |              | and front end    |
+| OTA gain over the swing of | ≥ 70 dB   | 74.0 dB   | 74.5 dB    | 72.2 dB   | convert      | four blocks      |
+| a conversion and 47 mV     |           |           |            |           |              | extracted        |
+| beyond, worst of 0, 27 and |           |           |            |           |              |                  |
 | 85 °C                      |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Junction leakage into the  | ≤ 0.2 pA  | 0.118 pA  | 0.116 pA   | 0.123 pA  | summing_leak | schematic with   |
-| summing node, worst of 0   |           |           |            |           |              | extracted core   |
-| and 85 °C                  |           |           |            |           |              | and front end    |
+| Junction leakage into the  | ≤ 0.2 pA  | 0.118 pA  | 0.116 pA   | 0.123 pA  | summing_leak | core, front end  |
+| summing node, worst of 0   |           |           |            |           |              | and OTA          |
+| and 85 °C                  |           |           |            |           |              | extracted        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Comparator decision time   | ≤ 500 ns  | 1.07 ns   | 2.57 ns    | 0.64 ns   | comparator   | schematic        |
-| at 1 mV                    |           |           |            |           |              |                  |
+| Comparator decision time   | ≤ 500 ns  | 1.71 ns   | 4.34 ns    | 1.03 ns   | comparator   | extracted        |
+| at 1 mV                    |           |           |            |           |              | comparator       |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 | Clock phase non-overlap    | ≥ 50 ns   | 149 ns    | 253 ns     | 105 ns    | clockgen     | schematic        |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Ones of 128 cycles at 27   | ±2 counts | 0         | 0          | 0         | convert      | schematic with   |
-| °C, transistors less model |           |           |            |           |              | extracted core   |
-|                            |           |           |            |           |              | and front end,   |
-|                            |           |           |            |           |              | and model        |
+| Ones of 128 cycles at 27   | ±2 counts | 0         | 0          | 0         | convert      | four blocks      |
+| °C, transistors less model |           |           |            |           |              | extracted, and   |
+|                            |           |           |            |           |              | model            |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Ones of 128 cycles at 0    | ±2 counts | 0         | 0          | 0         | convert      | schematic with   |
-| and 85 °C, transistors     |           |           |            |           |              | extracted core   |
-| less model, worst          |           |           |            |           |              | and front end,   |
-|                            |           |           |            |           |              | and model        |
+| Ones of 128 cycles at 0    | ±2 counts | 0         | +1 at 0 °C | 0         | convert      | four blocks      |
+| and 85 °C, transistors     |           |           |            |           |              | extracted, and   |
+| less model, worst          |           |           |            |           |              | model            |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
-| Integrator state,          | ≤ 3.5 mV  | 3.62 mV,  | 7.55 mV,   | 2.12 mV   | convert      | schematic with   |
-| transistors less model,    |           | not met   | not met    |           |              | extracted core   |
-| over 128 transfers, worst  |           |           |            |           |              | and front end,   |
-| of 0, 27 and 85 °C         |           |           |            |           |              | and model        |
+| Integrator state,          | ≤ 3.5 mV  | 3.56 mV,  | 7.56 mV,   | 1.75 mV   | convert      | four blocks      |
+| transistors less model,    |           | not met   | not met    |           |              | extracted, and   |
+| over 128 transfers, worst  |           |           |            |           |              | model            |
+| of 0, 27 and 85 °C         |           |           |            |           |              |                  |
 +----------------------------+-----------+-----------+------------+-----------+--------------+------------------+
 
-At tt and 27 °C, 128·μ is 56.73, and both the transistors and the model count 57 ones. The integrator state follows the model within 2.10 and 2.78 mV at tt and 0 and 27 °C and within 0.89, 2.12 and 1.73 mV at ff_hot and 0, 27 and 85 °C, and misses the limit at tt and 85 °C (3.62 mV) and at ss_cold (3.77, 4.65 and 7.55 mV at 0, 27 and 85 °C), where vcm is still settling at the end of phase 1 (Section 9). The mean current into the summing node, which the model takes (Section 4.2), is at most 1.2 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.12 pA.
+At tt and 27 °C, 128·μ is 56.73, and both the transistors and the model count 57 ones. At ss_cold and 0 °C the transistors count 52 ones and the model 51. The integrator state follows the model within 2.02 and 2.69 mV at tt and 0 and 27 °C and within 0.51, 1.75 and 1.36 mV at ff_hot and 0, 27 and 85 °C, and misses the limit at tt and 85 °C (3.56 mV) and at ss_cold (3.73, 4.65 and 7.56 mV at 0, 27 and 85 °C), where vcm is still settling at the end of phase 1 (Section 9). The mean current into the summing node, which the model takes (Section 4.2), is at most 1.2 pA at ff_hot and mostly gate current, while the junction leakage above is at most 0.12 pA.
 
 4.2 Model parameters
 --------------------
@@ -218,22 +217,22 @@ of "Analysis and Design of Analog Integrated Circuits" (Gray, Hurst, Lewis and M
     C_iv·(1 + 1/A)·v' + (C_s/A)·v' = C_iv·(1 + 1/A)·v − C_u·(VBE − V_os) + x_d·C_u·ΔVBE − I_leak·t      (VBE transfer, C_s = C_u)
     C_id·(1 + 1/A)·v' + (C_s/A)·v' = C_id·(1 + 1/A)·v + α·C_u·(ΔVBE + V_os) + x_v·C_u·VBE − I_leak·t   (ΔVBE transfer, C_s = α·C_u)
 
-where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. In the drawn array the top plate that is joined to the summing node couples to the bottom plate of the other group, which steps in the same phase 2, so a part x_v of VBE enters each ΔVBE transfer and a part x_d of ΔVBE each VBE transfer. The integrating capacitance C_iv of a VBE transfer and C_id of a ΔVBE transfer differ by the coupling of each top plate to the output. The charge-transfer bench measures all five of α, C_iv/C_u, C_id/C_u, x_v and x_d. The values are those of the trim bench in the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1 (``.ci/run``, extracted core and front end, other blocks from their schematics).
+where v is the integrator output less vcm before the transfer and v' after it, t the time since the transfer before, and the comparator decides v' > V_c. In the drawn array the top plate that is joined to the summing node couples to the bottom plate of the other group, which steps in the same phase 2, so a part x_v of VBE enters each ΔVBE transfer and a part x_d of ΔVBE each VBE transfer. The integrating capacitance C_iv of a VBE transfer and C_id of a ΔVBE transfer differ by the coupling of each top plate to the output. The charge-transfer bench measures all five of α, C_iv/C_u, C_id/C_u, x_v and x_d. The values are those of the trim bench in the sign-off run of signoff/wastherm.toml of 2026-12-26 on commit 0ac0b49 (``signoff run`` in the working tree, core, front end, OTA and comparator extracted).
 
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 | Name              | Parameter                                 | tt          | ss_cold     | ff_hot      |
 +===================+===========================================+=============+=============+=============+
-| vg0               | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98100 V   |
+| vg0               | VG0, bandgap voltage extrapolated to 0 K  | 0.97913 V   | 0.97902 V   | 0.98089 V   |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 | vbe_tr            | VBE(Tr) of Qb at Tr = 27 °C (tr_c)        | 623.60 mV   | 629.01 mV   | 620.29 mV   |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-| eta               | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.187       |
+| eta               | η, temperature exponent of the saturation | 4.258       | 4.255       | 4.191       |
 |                   | current                                   |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 | m                 | temperature exponent of the operating     | 1           | 1           | 1           |
 |                   | current, which is PTAT                    |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-| r                 | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0500      |
+| r                 | collector-current density ratio over 8,   | 1.0498      | 1.0498      | 1.0501      |
 |                   | at Tr                                     |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 | tn                | relative slope of ΔVBE/(kT/q) per kelvin  | 1.69e-4     | 1.68e-4     | 1.75e-4     |
@@ -248,21 +247,21 @@ where v is the integrator output less vcm before the transfer and v' after it, t
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 | cross_dvbe        | x_d, part of ΔVBE in a VBE transfer       | +0.01031    | +0.00939    | +0.01132    |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-| gain              | A, OTA open-loop gain at the corner's     | 7303        | 7640        | 6622        |
+| gain              | A, OTA open-loop gain at the corner's     | 7094        | 8567        | 5535        |
 |                   | temperature                               |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-| vos               | V_os, OTA input offset at the corner's    | +36.2 µV    | +17.3 µV    | +72.2 µV    |
+| vos               | V_os, OTA input offset at the corner's    | +38.1 µV    | +17.3 µV    | +87.0 µV    |
 |                   | temperature                               |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-| vc                | V_c, comparator offset                    | −0.248 mV   | −0.247 mV   | −0.248 mV   |
+| vc                | V_c, comparator offset                    | −0.248 mV   | −0.246 mV   | −0.248 mV   |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-| leak              | I_leak, mean current into the summing     | 0.65 pA     | 0.25 pA     | 1.15 pA     |
+| leak              | I_leak, mean current into the summing     | 0.53 pA     | 0.20 pA     | 1.16 pA     |
 |                   | node                                      |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 | cu                | C_u at the corner, from the charge it     | 24.98 fF    | 27.38 fF    | 22.58 fF    |
 |                   | transfers                                 |             |             |             |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
-|                   | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.005 mV    |
+|                   | largest VBE fit residual                  | 0.008 mV    | 0.009 mV    | 0.004 mV    |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
 |                   | largest ΔVBE fit residual                 | 0.003 mV    | 0.002 mV    | 0.010 mV    |
 +-------------------+-------------------------------------------+-------------+-------------+-------------+
@@ -272,14 +271,14 @@ The slope tn of ΔVBE/(kT/q) comes from the npn13G2 card's emission coefficient,
 4.3 Trimmed reading
 -------------------
 
-The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1 (``.ci/run``, model, parameters from the extracted core and front end and the schematics of the other blocks).
+The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 to 85 °C, 341 conversions in one run of the model, trims at 10 and 75 °C (Section 6) and reads the other temperatures through the trim. Between two count steps the error falls by 1 °C for every degree, so the grid reads the worst error low by at most 0.25 °C. Its figures with nominal devices are given in the following table, from the sign-off run of signoff/wastherm.toml of 2026-12-26 on commit 0ac0b49 (``signoff run`` in the working tree, model with parameters from the extracted core, front end, OTA and comparator).
 
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Figure                             | Limit     | tt        | ss_cold   | ff_hot    |
 +====================================+===========+===========+===========+===========+
-| Worst reading error after trim,    | ±2.0 °C   | −0.49 °C  | +0.53 °C  | −0.49 °C  |
-| 0 to 85 °C                         | (stretch  | at 5.75   | at 82 °C  | at 12.5   |
-|                                    | ±1.0 °C)  | °C        |           | °C        |
+| Worst reading error after trim,    | ±2.0 °C   | −0.48 °C  | +0.54 °C  | −0.46 °C  |
+| 0 to 85 °C                         | (stretch  | at 1 °C   | at 79.25  | at 1.75   |
+|                                    | ±1.0 °C)  |           | °C        | °C        |
 +------------------------------------+-----------+-----------+-----------+-----------+
 | Ones count at 0 °C                 |           | 413       | 411       | 414       |
 +------------------------------------+-----------+-----------+-----------+-----------+
@@ -288,7 +287,7 @@ The trim bench converts with the model for 1024 cycles at every 0.25 °C from 0 
 | Trim slope, one count              |           | 0.677 °C  | 0.684 °C  | 0.670 °C  |
 +------------------------------------+-----------+-----------+-----------+-----------+
 
-Under mismatch, the 12 fixed-seed samples at tt of the same run read within 0.46 to 0.96 °C (worst sample 6). The reading error is shown in the following figure, for each corner and each of the 12 samples.
+Under mismatch, the 12 fixed-seed samples at tt of the same run read within 0.46 to 0.73 °C (worst sample 1). The reading error is shown in the following figure, for each corner and each of the 12 samples.
 
 .. image:: reading_error.png
 
@@ -296,7 +295,7 @@ The ones count rises by about 1.5 counts per kelvin, as shown in the following f
 
 .. image:: ones_count.png
 
-The integrator output of the transistor conversion at tt and 27 °C in the same run (convert bench, schematic with extracted core and front end) is shown in the following figure over its first eight cycles. Each step settles within the clk phase that makes it, and the spikes mark the switch edges.
+The integrator output of the transistor conversion at tt and 27 °C in the same run (convert bench, core, front end, OTA and comparator extracted) is shown in the following figure over its first eight cycles. Each step settles within the clk phase that makes it, and the spikes mark the switch edges.
 
 .. image:: integrator.png
 
@@ -393,7 +392,7 @@ The trim is therefore needed on every part, since 3σ of the untrimmed reading i
 6.2 Trim coefficients and storage
 ---------------------------------
 
-The typical coefficients come from the trim bench at tt with nominal devices in the clean-clone sign-off run of 2026-12-26 on commit 64bb843 (``.ci/run``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table. The run on commit e62afb1, with the extracted front end, gives the same slope.
+The typical coefficients come from the trim bench at tt with nominal devices in the clean-clone sign-off run of 2026-12-26 on commit 64bb843 (``.ci/run``, model with parameters from the extracted core and the schematics of the other blocks), and are given in the following table. The sign-off run of signoff/wastherm.toml on commit 0ac0b49, with the core, front end, OTA and comparator extracted, gives the same slope.
 
 +------------------------------------+------------------+
 | Coefficient                        | tt               |
@@ -454,26 +453,27 @@ The trim is the Python module ``wastherm.trim``, whose interface is listed in th
 7. Power
 ========
 
-Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from the clean-clone CI sign-off run of 2026-12-26 on commit e62afb1. The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
+Power is specified at tt, 1.2 V and 27 °C, and is given in the following table from the sign-off run of signoff/wastherm.toml of 2026-12-26 on commit 0ac0b49 (``signoff run`` in the working tree). The convert bench averages the power of vdda over the first 128 cycles after the integrator is released. The first_conversion bench averages the power of vdda while the clock runs before start, and the power of vddd over its 16 transfers. The vddd figure holds the two logic drivers of sel and int_rst, which drive the clock generator's gates and their wire loads. The co-simulated controller and its bridges draw no supply current, so the controller's own power is not in it.
 
 +----------------------------+----------------+-----------+------------------+------------------+
 | Figure                     | Limit          | Value     | Bench            | Netlist          |
 +============================+================+===========+==================+==================+
-| Mean vdda power during a   | ≤ 6 µW         | 2.42 µW   | convert          | schematic with   |
-| conversion                 | (stretch ≤ 3   |           |                  | extracted core   |
-|                            | µW)            |           |                  | and front end    |
+| Mean vdda power during a   | ≤ 6 µW         | 2.37 µW   | convert          | four blocks      |
+| conversion                 | (stretch ≤ 3   |           |                  | extracted        |
+|                            | µW)            |           |                  |                  |
 +----------------------------+----------------+-----------+------------------+------------------+
-| Mean vdda power while idle |                | 2.42 µW   | first_conversion | schematic with   |
-| with the clock running     |                |           |                  | extracted core   |
-|                            |                |           |                  | and front end    |
+| Mean vdda power while idle |                | 2.37 µW   | first_conversion | four blocks      |
+| with the clock running     |                |           |                  | extracted        |
 +----------------------------+----------------+-----------+------------------+------------------+
-| Mean vddd power of the     |                | 0.0016 µW | first_conversion | schematic with   |
-| logic drivers during a     |                |           |                  | extracted core   |
-| conversion                 |                |           |                  | and front end    |
+| Mean vddd power of the     |                | 0.0016 µW | first_conversion | four blocks      |
+| logic drivers during a     |                |           |                  | extracted        |
+| conversion                 |                |           |                  |                  |
 +----------------------------+----------------+-----------+------------------+------------------+
 | Mean supply current of the | ≤ 0.2 µA       | 0.144 µA  | clockgen         | schematic        |
 | clock generator            |                |           |                  |                  |
 +----------------------------+----------------+-----------+------------------+------------------+
+
+In the Netlist column, four blocks extracted means the core, the front end, the OTA and the comparator from their extracted layouts, with the clock generator from its schematic.
 
 8. Layout and area
 ==================
@@ -628,9 +628,10 @@ The limitations of the present design and its verification are the following:
 
 - The core runs its npn13G2 units below the VBE range of 0.65 to 0.96 V for which the kit states its card valid, by up to 183 mV, so β and the temperature behaviour of VBE are extrapolations of the card. No fix exists within the power limit, and no bench can cover it ("Wastherm PTAT core", Section 5.1, and "Wastherm design review record", finding R10).
 - The trimmed reading is judged on the model, on a 0.25 °C grid from 0 to 85 °C, which can read the worst error low by up to 0.25 °C. The rest of a 1024-cycle conversion beyond the 128 transfers that the transistors run is the model's alone.
-- On the extracted front end the transistors do not follow the model's integrator state within the model_residue limit at ss_cold and at tt and 85 °C (Section 4.1). vcm is still settling at the end of phase 1 there, which the model does not hold, and the row stands in the open items with three recorded attempts (design failure note "vcm tail at the end of phase 1 on the extracted front end").
+- With the core, front end, OTA and comparator extracted, the transistors do not follow the model's integrator state within the model_residue limit at ss_cold and at tt and 85 °C (Section 4.1). vcm is still settling at the end of phase 1 there, which the model does not hold, and the row stands in the open items with three recorded attempts (design failure note "vcm tail at the end of phase 1 on the extracted front end").
 - Each mismatch sample of the trim bench is drawn in the bench's own runs with the sample's seed, so its core and offsets have the spread of the other mismatch benches but are not the same draws.
-- The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion on the extracted core takes 16.5 minutes of simulation against the 8 minutes budgeted.
+- The transistor conversion runs the first 128 cycles of a conversion, and a full 1024-cycle conversion runs in the model alone. One 128-cycle conversion with the four blocks extracted took 25 to 35 minutes of simulation in the sign-off run on commit 0ac0b49, eight at once on 8 cores beside a trim mismatch sweep on three, against the 8 minutes budgeted.
 - The noise figures are an estimate at tt alone, without the wide-band noise of vcm.
+- The OTA's and the comparator's own rows (Sections 8.3 and 8.4) run each block alone. The OTA is biased there by replicas of the core's mirror at the core's currents of each corner, taken from a transient of the extracted core alone.
 - The charge-transfer bench that gives the model its capacitor figures holds the summing node with an ideal source and biases the vcm generator with a fixed 77 nA, its share of the core's current at tt.
 - The model takes the current into the summing node and the OTA's gain at the corner's own temperature for every conversion of the trim bench. Both change little with temperature, but the trim bench does not follow them.

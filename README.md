@@ -84,7 +84,7 @@ The controller's own testbenches run alone with `make logic`, in about a second.
 
 `make plots` draws the reading error, the ones count and the integrator output of a sign-off run into doc/, from the folder in PLOTS_FROM (build/signoff/wastherm/spec by default, which leaves out the runs of the planted faults).
 
-Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the GDS of the drawn blocks. `make convert` takes about 20 minutes on one core, most of it in the 128-cycle transient on the extracted core and front end. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On a clean clone with an empty HOME, `.ci/run` took 68 minutes on 8 cores on 2026-12-26 (commit e62afb1), with a 200-sample trim mismatch sweep running on five of the cores beside it throughout, so the time is an upper bound. It ended SIGNOFF PASS for the drawn core and the drawn front end and SIGNOFF OPEN for the sensor, whose one failing row, model_residue, stands in signoff/pending. The run before the front end was drawn took 55 minutes beside a shorter sweep, and earlier clean-clone runs took 35 to 37 minutes on 8 and 6 cores and 92 minutes held to 2 cores, with one conversion fewer and lighter front-end benches. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
+Both of the main commands build what they need first: the Python environment under build/, the controller for co-simulation and the model, compiled with Icarus Verilog, and the GDS of the drawn blocks. `make convert` takes about 30 minutes on one core, most of it in the 128-cycle transient on the extracted core, front end, OTA and comparator. It prints each simulation as it starts and, every 30 seconds of the transient, the simulated time that it has reached with the wall time, and then the figures. The simulated time comes from a trace of every time point, which adds about 25 MB to the conversion's ngspice log and leaves its waveforms unchanged. `make test` runs the pytest suite and then `signoff run` on each configuration in signoff/, which runs nine such conversions among its benches. On a clean clone with an empty HOME, `.ci/run` took 57 minutes on 8 cores on 2026-12-26 (commit a50e158), with the core and the front end drawn and nothing else running. It ended SIGNOFF PASS for the drawn core and the drawn front end and SIGNOFF OPEN for the sensor, whose one failing row, model_residue, stands in signoff/pending. With the OTA and the comparator extracted too, one conversion took 25 to 35 minutes in the sign-off run of the sensor's configuration on commit 0ac0b49, eight at once on 8 cores beside a sweep on three, and that run's benches took 71 minutes in all. Earlier clean-clone runs took 35 to 37 minutes on 8 and 6 cores and 92 minutes held to 2 cores, with one conversion fewer and lighter front-end benches. The continuous integration job, `.ci/run`, installs the packages that it needs, prints the open items and calls `make test`.
 
 ## 4. Results
 
@@ -104,7 +104,7 @@ The PTAT core, the front end, the OTA and the comparator are simulated from thei
 | ota_open_loop_gain and the OTA's latch-up and wide-metal rows (signoff/ota.toml) | 8.3 OTA |
 | comparator_decision_time, comparator_polarity and the comparator's latch-up and wide-metal rows (signoff/comparator.toml) | 8.4 Comparator |
 
-Every configuration in signoff/ (the sensor and the drawn core, front end, OTA and comparator) is judged by `signoff run` in CI, whose last line is the verdict. What is not met stands in signoff/pending (Section 5). On the extracted front end, model_residue is not met at ss_cold and at tt and 85 °C, so the sensor's configuration ends SIGNOFF OPEN, which is not signed off.
+Every configuration in signoff/ (the sensor and the drawn core, front end, OTA and comparator) is judged by `signoff run` in CI, whose last line is the verdict. What is not met stands in signoff/pending (Section 5). With the core, front end, OTA and comparator extracted, model_residue is not met at ss_cold and at tt and 85 °C, so the sensor's configuration ends SIGNOFF OPEN, which is not signed off.
 
 ## 5. Open items
 
