@@ -302,7 +302,7 @@ The integrator output of the transistor conversion at tt and 27 °C in the same 
 4.4 Mismatch
 ------------
 
-The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core, the front end, the OTA and the comparator from their extracted layouts, and every sample of every bench has a value. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid with the core and the front end extracted, and every sample has a value.
+The spread under device mismatch is given in the following table, from 200 fixed-seed samples at tt, 1.2 V and 27 °C (``make mismatch`` of 2026-12-26, "Mismatch sweep of 200 samples at tt, 1.2 V and 27 C"), with the core, the front end, the OTA and the comparator from their extracted layouts, and every sample of every bench has a value. The trim of Section 6 removes the spread of ΔVBE as a change of slope. The last two rows come from 200 samples of the trim bench (``make trim_mismatch``, "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V"), in which every sample takes its model parameters from its own block runs. That record of 2026-12-26 reads on the 0.25 °C grid with the core, the front end, the OTA and the comparator extracted. Samples 44 and 153 have no value there, because the operating point of their gain run fell back to ngspice's transient and ended with ΔVBE 0.6 to 0.7 mV from the powered-up state, more than the 0.5 mV that the model's reader accepts, so those rows hold 198 samples.
 
 +------------------------------------+----------------------+----------+----------+
 | Figure                             | Range                | Sigma    | Limit    |
@@ -317,10 +317,10 @@ The spread under device mismatch is given in the following table, from 200 fixed
 +------------------------------------+----------------------+----------+----------+
 | Start-up after a 10 µs supply ramp | 15.64 to 16.71 µs    | 0.20 µs  | ≤ 200 µs |
 +------------------------------------+----------------------+----------+----------+
-| Worst reading error after trim,    | 0.35 to 0.96 °C      | 0.09 °C  | ±2.0 °C  |
+| Worst reading error after trim,    | 0.39 to 0.84 °C      | 0.10 °C  | ±2.0 °C  |
 | 0 to 85 °C                         |                      |          |          |
 +------------------------------------+----------------------+----------+----------+
-| Trim slope, one count              | 0.607 to 0.739 °C    | 0.024 °C |          |
+| Trim slope, one count              | 0.625 to 0.730 °C    | 0.020 °C |          |
 +------------------------------------+----------------------+----------+----------+
 
 5. Resolution
@@ -377,14 +377,14 @@ The counts at the trim points and the counts read later must be of the same kind
 6.1 Untrimmed spread
 --------------------
 
-Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch`` of 2026-12-26, model with parameters from the extracted core and front end and the schematics of the other blocks, Section 4.4). The reading spread is the count spread times the typical slope of 0.677 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 11.9 % over the same samples).
+Without a trim of its own, a part reads through a typical line, and the spread of its count becomes reading error. The spread over 200 fixed-seed mismatch samples at tt and 1.2 V is given in the following table, from the record "Trimmed reading of the model over 200 mismatch samples at tt, 1.2 V" (``make trim_mismatch`` of 2026-12-26, model with parameters from the extracted core, front end, OTA and comparator, 198 samples with a value, Section 4.4). The reading spread is the count spread times the typical slope of 0.677 °C a count (Section 6.2). Most of it comes from the core mirror's mismatch, which moves the density ratio of Qa and Qb (the fitted r has a sigma of 11.2 % over the same samples).
 
 +------------------------------------+------------------+----------------+----------------------+
 | Figure                             | Range            | 3σ             | 3σ as reading        |
 +====================================+==================+================+======================+
-| Ones count at 0 °C                 | 364 to 457       | 58.2 counts    | 39.4 °C              |
+| Ones count at 0 °C                 | 361 to 466       | 54.9 counts    | 37.2 °C              |
 +------------------------------------+------------------+----------------+----------------------+
-| Ones count at 85 °C                | 496 to 577       | 46.7 counts    | 31.6 °C              |
+| Ones count at 85 °C                | 493 to 584       | 46.0 counts    | 31.1 °C              |
 +------------------------------------+------------------+----------------+----------------------+
 
 The trim is therefore needed on every part, since 3σ of the untrimmed reading is about 20 times the ±2.0 °C limit.
